@@ -1,0 +1,14 @@
+# ---------------------------------------------------------------------------
+# felqo.tcl
+# Felqo package: descriptions, plans, netlists, drawing
+# ---------------------------------------------------------------------------
+
+namespace eval ::felqo {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {structure leaf plan netlist draw} {
+    source [file join $::felqo::home $part.tcl]
+}
+
+package provide felqo 0.1

@@ -1,0 +1,44 @@
+# ---------------------------------------------------------------------------
+# layout.tcl
+# Magic batch script: one structure to .mag and GDS
+# ---------------------------------------------------------------------------
+#
+# magic -dnull -noconsole -rcfile <kit magicrc> lib/layout.tcl
+# with FELQO_DESCRIPTION, FELQO_CORE, FELQO_MAG (folder) and FELQO_GDS set.
+
+proc felqo_fail {message} {
+    puts stderr "layout: $message"
+    flush stderr
+    exit 1
+}
+
+if {[catch {
+    foreach variable {FELQO_DESCRIPTION FELQO_CORE FELQO_MAG FELQO_GDS} {
+        if {![info exists ::env($variable)]} {
+            error "$variable is not set"
+        }
+    }
+    if {[catch {tech name} tech] || $tech ne "ihp-sg13g2"} {
+        error "Magic has not loaded the ihp-sg13g2 technology"
+    }
+    source [file join [file dirname [file normalize [info script]]] felqo.tcl]
+    set structure [::felqo::load_description $::env(FELQO_DESCRIPTION)]
+    set plan [::felqo::plan $structure]
+    set name [dict get $plan name]
+    set core [file normalize $::env(FELQO_CORE)]
+    set gds [file normalize $::env(FELQO_GDS)]
+    set mag [file normalize $::env(FELQO_MAG)]
+    file mkdir $mag [file dirname $gds]
+
+    # repeatable cut placement in the GDS
+    random seed 1
+    cd $mag
+    ::felqo::draw $plan $core
+    set cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    writeall force {*}$cells
+    load $name
+    gds write $gds
+} message]} {
+    felqo_fail "[expr {[info exists name] ? "$name: " : ""}]$message"
+}
+quit -noprompt

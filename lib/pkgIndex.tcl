@@ -1,0 +1,1 @@
+package ifneeded felqo 0.1 [list source [file join $dir felqo.tcl]]

@@ -1,0 +1,105 @@
+# ---------------------------------------------------------------------------
+# test_plan.tcl
+# Tile plans and LVS netlists of the structures
+# ---------------------------------------------------------------------------
+
+set cases [file join $root tests cases]
+
+case "three top-band nets besides the tie fit a row" {
+    set plan [::felqo::plan [load [file join $cases tracks_full.tcl]]]
+    expect {[lsearch -exact [dict get $plan slot_nets 1 1] vss] == 3} "tie not in the outer slot"
+}
+
+case "four top-band nets besides the tie are refused" {
+    refused {::felqo::plan [load [file join $cases tracks_over.tcl]]} \
+        {FELQO DESCRIPTION tracks_over pattern} {"structure tracks_over" "key pattern" "needs 4 top tracks"}
+}
+
+case "a device without a leaf cell is refused" {
+    set structure [load [file join $cases valid_pair.tcl]]
+    dict set structure device cap_cmim
+    refused {::felqo::plan $structure} {FELQO DESCRIPTION valid_pair device} {"has no leaf cell"}
+}
+
+proc ::test::centroid {plan members} {
+    set x 0.0
+    set y 0.0
+    set n 0
+    foreach unit [dict get $plan units] {
+        if {[dict get $unit member] in $members} {
+            set x [expr {$x + [dict get $unit x]}]
+            set y [expr {$y + [dict get $unit y]}]
+            incr n
+        }
+    }
+    return [list [expr {$x / $n}] [expr {$y / $n}]]
+}
+
+foreach path [lsort [glob [file join $root structures *.tcl]]] {
+    set name [file rootname [file tail $path]]
+
+    case "$name plan places every unit once on the pitch" {
+        set structure [load $path]
+        set plan [::felqo::plan $structure]
+        lassign [dict get $plan pitch] px py
+        set places [lsort -unique [lmap unit [dict get $plan units] {list [dict get $unit x] [dict get $unit y]}]]
+        expect {[llength $places] == [dict get $plan rows] * [dict get $plan columns]} "units overlap"
+        set first [lindex [dict get $plan units] 0]
+        foreach unit [dict get $plan units] {
+            expect {([dict get $unit x] - [dict get $first x]) % $px == 0} "off the x pitch"
+            expect {([dict get $unit y] - [dict get $first y]) % $py == 0} "off the y pitch"
+        }
+        set members [lmap unit [dict get $plan units] {dict get $unit member}]
+        dict for {member spec} [dict get $structure members] {
+            set placed [llength [lsearch -all -exact $members $member]]
+            expect {$placed == [dict get $spec units]} "$member placed $placed times"
+        }
+    }
+
+    case "$name plan puts every via on a track of its own net" {
+        set plan [::felqo::plan [load $path]]
+        foreach via [dict get $plan vias] {
+            set found 0
+            foreach track [dict get $plan tracks] {
+                if {[dict get $track y] == [dict get $via y] && [dict get $track net] eq [dict get $via net]} {
+                    set found 1
+                }
+            }
+            expect {$found} "via of [dict get $via net] at [dict get $via x],[dict get $via y] is on no track of its net"
+        }
+    }
+
+    case "$name plan gives each group the same centroid" {
+        set structure [load $path]
+        set plan [::felqo::plan $structure]
+        set groups [dict get $structure groups]
+        if {[llength $groups] > 0} {
+            set first [centroid $plan [lindex $groups 0]]
+            foreach group [lrange $groups 1 end] {
+                expect {[centroid $plan $group] eq $first} "group $group centroid [centroid $plan $group], not $first"
+            }
+        }
+    }
+
+    case "$name netlist has one device line a unit and no m=" {
+        set structure [load $path]
+        set plan [::felqo::plan $structure]
+        set lines [split [::felqo::netlist $plan $path] \n]
+        set devices [lsearch -all -inline -regexp $lines {^X}]
+        expect {[llength $devices] == [llength [dict get $plan units]]} "[llength $devices] device lines"
+        expect {[lsearch -regexp $lines {(?i)\mm\s*=}] < 0} "m= found"
+        expect {[lsearch -exact $lines ".subckt $name [join [dict get $structure nets] { }]"] >= 0} "port line"
+        dict for {member spec} [dict get $structure members] {
+            set own [lsearch -all -inline -regexp $devices "^X${member}_\\d+ "]
+            expect {[llength $own] == [dict get $spec units]} "$member has [llength $own] lines"
+            foreach line $own {
+                expect {[lrange $line 1 3] eq [list [dict get $spec c] [dict get $spec b] [dict get $spec e]]} \
+                    "$member nets in '$line'"
+            }
+        }
+        set tie [dict get $structure dummies tie]
+        foreach line [lsearch -all -inline -regexp $devices {^XD\d+ }] {
+            expect {[lrange $line 1 4] eq [list $tie $tie $tie $tie]} "dummy not tied: $line"
+        }
+    }
+}
