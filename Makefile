@@ -21,7 +21,7 @@ LIBRARY    := $(wildcard lib/*.tcl)
 STEP       := lib/step.sh
 LOG        := $(BUILD)/log
 
-.PHONY: all test unit signoff budget clean
+.PHONY: all study test unit signoff budget clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(SPICE)
@@ -43,19 +43,30 @@ $(BUILD)/spice/%.spice: $(STRUCTURES_DIR)/%.tcl $(LIBRARY)
 	@$(STEP) $* netlist $@ $(LOG)/$*.netlist.log -- tclsh lib/netlist_main.tcl $< $@
 
 # ---------------------------------------------------------------------------
+# Studies: decks with ideal bias, run outside the signed-off blocks
+# ---------------------------------------------------------------------------
+
+STUDIES := $(basename $(notdir $(wildcard benches/study/*.sp)))
+
+study: $(STUDIES:%=$(BUILD)/study/%/figures)
+
+$(BUILD)/study/%/figures: benches/study/%.sp benches/run_deck.sh
+	@$(STEP) $* study $@ $(LOG)/$*.study.log -- benches/run_deck.sh $< $(BUILD)/study/$*
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
 test: unit signoff
 
-unit: all
+unit: all study
 	tclsh tests/run.tcl
 
 signoff: all
 	signoff run signoff/qosc.toml
 
 budget:
-	bash doc/run_budget.sh
+	bash lib/budget.sh
 
 clean:
 	rm -rf $(BUILD)

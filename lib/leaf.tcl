@@ -6,23 +6,23 @@
 namespace eval ::felqo::leaf {
     # hbt_unit, in nm about the emitter centre of the kit core
     variable hbt {
-        core_cell   npn13G2_core
-        core_box    {-3350 -3330 3350 3780}
-        margin      200
-        track_width 300
-        track_pitch 600
-        track_first 1200
-        slots       4
-        jog_width   300
-        c_jog_x     0
-        b_jog_x     0
-        e_jog_x     1500
-        e_strap     {0 -150 1650 150}
-        c_pad_top   1010
-        b_pad_bottom -1020
-        tie_strip   {2650 -2630 3150 3080}
-        tie_inset   70
-        tie_via_x   2900
+        core_cell     npn13G2_core
+        core_box      {-3350 -3330 3350 3780}
+        margin        200
+        track_width   300
+        track_pitch   600
+        track_first   1200
+        slots         4
+        jog_width     300
+        c_jog_x       0
+        b_jog_x       0
+        e_jog_x       1500
+        e_strap       {0 -150 1650 150}
+        c_pad_top     1010
+        b_pad_bottom  -1020
+        tie_strip     {2650 -2630 3150 3080}
+        tie_inset     70
+        tie_via_x     2900
     }
 
     # guard ring segments

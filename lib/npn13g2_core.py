@@ -44,8 +44,13 @@ emitter = pya.Region(core.begin_shapes_rec(layout.layer(33, 0)))
 if emitter.count() != 1:
     fail(f"expected one emitter window, found {emitter.count()}")
 box = emitter.bbox()
-if (box.width(), box.height()) != (70, 900):
-    fail(f"emitter window is {box.width()} by {box.height()} nm, not 70 by 900")
+if (box.left, box.bottom, box.right, box.top) != (-35, -450, 35, 450):
+    fail(f"emitter window is {box}, not (-35,-450;35,450); hbt_unit is drawn about it")
+
+# hbt_unit's jogs and tie strips are placed against this outline
+outline = core.bbox()
+if (outline.left, outline.bottom, outline.right, outline.top) != (-3350, -3330, 3350, 3780):
+    fail(f"core outline is {outline}, not (-3350,-3330;3350,3780); hbt_unit is drawn against it")
 
 options = pya.SaveLayoutOptions()
 options.write_context_info = False

@@ -222,6 +222,9 @@ proc ::felqo::validate {name body} {
     if {$device eq "npn13G2" && $type ne "ptap"} {
         refuse $name guard "an npn13G2 structure needs a ptap ring, which is its substrate tie"
     }
+    if {$device eq "npn13G2" && [dict get $dummies tie] ne [dict get $guard net]} {
+        refuse $name dummies "an npn13G2 structure ties its dummies to the ring net [dict get $guard net], because each unit straps its substrate ring to the tie track"
+    }
 
     foreach net $nets {
         if {$net ni $used} {

@@ -53,6 +53,7 @@ foreach {name key fragment} {
     guard_type            guard   "unknown type 'nwell'"
     hbt_without_ring      guard   "needs a ptap ring"
     not_a_dict            body    "not a list of key and value pairs"
+    tie_not_ring          dummies "ties its dummies to the ring net vss"
 } {
     case "$name is refused" {
         refused {load [file join $cases $name.tcl]} [list FELQO DESCRIPTION $name $key] \

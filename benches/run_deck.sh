@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# run_deck.sh
+# One ngspice deck in its own run folder
+# ---------------------------------------------------------------------------
+#
+# benches/run_deck.sh DECK FOLDER  -> FOLDER/figures holds its "name = value" lines
+
+set -euo pipefail
+deck=$1 folder=$2
+kit=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/ngspice
+
+rm -rf "$folder"
+mkdir -p "$folder"
+cp "$deck" "$folder/"
+cp "$kit/.spiceinit" "$folder/"
+cd "$folder"
+
+# one thread a run
+export OMP_NUM_THREADS=1 PDK=ihp-sg13g2
+ngspice -b "$(basename "$deck")" > run.log 2>&1 || { echo "ngspice failed on $deck" >&2; exit 1; }
+# ngspice goes on past a line it cannot read, so such a warning fails the run
+refused='^ *(error|warning)|fatal|ignored|could not find|unknown (subckt|model|parameter)|not found'
+if grep -qiE "$refused" run.log; then
+    echo "ngspice complained about $deck:" >&2
+    grep -iE "$refused" run.log | head -3 >&2
+    exit 1
+fi
+
+# every figure must be one number
+grep -E '^[a-z_0-9]+ = ' run.log > figures.tmp || { echo "no figures in $deck" >&2; exit 1; }
+if grep -vqE '^[a-z_0-9]+ = -?[0-9.]+(e[-+]?[0-9]+)?$' figures.tmp; then
+    echo "unparsed figure in $deck:" >&2
+    grep -vE '^[a-z_0-9]+ = -?[0-9.]+(e[-+]?[0-9]+)?$' figures.tmp >&2
+    exit 1
+fi
+mv figures.tmp figures

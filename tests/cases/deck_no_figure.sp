@@ -1,0 +1,7 @@
+* deck_no_figure.sp: runs and prints no figure
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+.endc
+.end

@@ -1,0 +1,72 @@
+# Felqo
+
+Felqo is a Tcl library of hand-drawn leaf cells that Magic tiles into matched
+structures on IHP SG13G2: HBT pairs, quads and mirrors now, HV MOS mirror rows,
+MIM and rppd units to come. Each structure is described once in Tcl
+(`structures/`), and that one description gives its GDS, its `.mag` view and
+its LVS netlist, so the matching that a translinear loop depends on survives
+from schematic to layout. The library is being proved on the translinear CCII
+quadrature oscillator of "Highly efficient current-controlled quadrature
+oscillator with optimized CCII" (Informacije MIDEM, 2016), built as a 400 to
+800 MHz quadrature clock source for a wireline clock-recovery loop.
+
+## 1 Set-up
+
+Two commands set up a fresh machine of the `chip` kind, where the EDA tools
+and the kit are already installed:
+
+    apt-get install -y --no-install-recommends make tcl8.6 patch gawk
+    export PDK_ROOT=/opt/pdk
+
+Then `make` builds every view and `make test` passes the tests:
+
+    make          # build/gds/*.gds, build/mag/*/, build/spice/*.spice
+    make test     # unit tests, studies, and signoff run signoff/qosc.toml
+
+`.ci/run` does the same on a clean clone, with an empty HOME, and prints the
+open items of `signoff/pending`. `make budget` measures the run times that
+`doc/run_budget.rst` records.
+
+## 2 Tools
+
+The tools below are needed and are used where the machine has them.
+
+| Tool | Version seen | Used for |
+|---|---|---|
+| Magic | 8.3.629 | drawing the leaf cells and tilings, GDS output |
+| KLayout | 0.30.8 | the kit's npn13G2 PCell, the kit's DRC deck |
+| Netgen | 1.5.321 | LVS, through `signoff` |
+| ngspice | 45 | benches and study decks |
+| `signoff` | 1.6c | the project's sign-off |
+| tclsh | 8.6 | descriptions, plans, netlists, unit tests |
+| IHP SG13G2 kit | 0.3.0, in `$PDK_ROOT/ihp-sg13g2` | PCells, Magic technology, DRC deck, models |
+
+`signoff run signoff/qosc.toml` is the sign-off of this project. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
+that failed is listed in `signoff/pending`, which is the state while the
+oscillator is being built.
+
+Every package that the specification names (the kit ihp-sg13g2 with npn13G2,
+sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim, and its `.spiceinit`) is served
+on this machine, so none is replaced.
+
+## 3 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `lib/` | the Tcl package `felqo` (descriptions, plans, leaf cells, tiler, netlist writer), the PCell script and the build steps |
+| `structures/` | one description for each matched structure |
+| `benches/` | ngspice decks; `benches/study/` holds decks with ideal bias that no block signs off |
+| `signoff/` | `qosc.toml`, the locked `qosc.limits.toml`, and `pending` |
+| `tests/` | `run.tcl`, the test files, `cases/` (inputs written here) and `misses` |
+| `doc/` | the library datasheet, design review table, bench rules and run budget |
+
+Nothing under `build/` is committed. The kit's npn13G2 core is generated there
+by its own PCell at every build.
+
+## 4 Documents
+
+- `doc/library.rst`: leaf cells, tiler and the tilings with their areas.
+- `doc/design_review.rst`: the review findings and what covers each.
+- `doc/bench_plan.rst`: rules fixed for the benches and the conveyor to come.
+- `doc/run_budget.rst`: measured build and check times.
