@@ -34,28 +34,42 @@ case "unknown key is refused" {
         {FELQO DESCRIPTION valid_pair colour} {"structure valid_pair" "key colour"}
 }
 
-# one defect a file
-foreach {name key fragment} {
-    unknown_device        device  "unknown device 'nokit_npn'"
-    unknown_net           members "unknown net 'c9'"
-    unknown_tie           dummies "unknown net 'gnd'"
-    unknown_guard_net     guard   "unknown net 'gnd'"
-    unknown_member        pattern "unknown member 'C'"
-    pattern_count         pattern "member A is placed 1 times but has 2 units"
-    pattern_ragged        pattern "rows differ"
-    unknown_terminal      members "'q' is no terminal"
-    missing_terminal      members "terminal e has no net"
-    zero_units            members "units"
-    unknown_group_member  groups  "unknown member 'C'"
-    single_group          groups  "single group"
-    unit_size             unit    "nx must be"
-    unused_net            nets    "net spare is used by nothing"
-    guard_type            guard   "unknown type 'nwell'"
-    hbt_without_ring      guard   "needs a ptap ring"
-    not_a_dict            body    "not a list of key and value pairs"
-    tie_not_ring          dummies "ties its dummies to the ring net vss"
+# one defect a case, made from the valid case
+foreach {name key change fragment} {
+    unknown_device        device  {dict set body device nokit_npn}                "unknown device 'nokit_npn'"
+    unknown_tie           dummies {dict set body dummies tie gnd}                 "unknown net 'gnd'"
+    unknown_guard_net     guard   {dict set body guard net gnd}                   "unknown net 'gnd'"
+    unknown_member        pattern {dict set body pattern {{A B} {B C}}}           "unknown member 'C'"
+    pattern_ragged        pattern {dict set body pattern {{A B B} {A}}}           "rows differ"
+    unknown_terminal      members {dict set body members A q e}                   "'q' is no terminal"
+    missing_terminal      members {dict unset body members A e}                   "terminal e has no net"
+    zero_units            members {dict set body members A units 0}               "units"
+    unknown_group_member  groups  {dict set body groups {{A} {C}}}                "unknown member 'C'"
+    single_group          groups  {dict set body groups {{A B}}}                  "single group"
+    unit_size             unit    {dict set body unit nx 0}                       "nx must be"
+    unknown_unit_size     unit    {dict set body unit w 1.0}                      "'w' is not a size"
+    unused_net            nets    {dict lappend body nets spare}                  "net spare is used by nothing"
+    repeated_net          nets    {dict lappend body nets e}                      "listed twice"
+    guard_type            guard   {dict set body guard type nwell}                "unknown type 'nwell'"
+    hbt_without_ring      guard   {dict set body guard {type none}}               "needs a ptap ring"
+    tie_not_ring          dummies {dict set body dummies tie e}                   "ties its dummies to the ring net vss"
+    dummy_count           dummies {dict set body dummies rows -1}                 "rows must be a count"
 } {
     case "$name is refused" {
+        set body $valid_body
+        eval $change
+        refused {::felqo::validate $name $body} [list FELQO DESCRIPTION $name $key] \
+            [list "structure $name" "key $key" $fragment]
+    }
+}
+
+# defects read from files
+foreach {name key fragment} {
+    unknown_net           members "unknown net 'c9'"
+    pattern_count         pattern "member A is placed 1 times but has 2 units"
+    not_a_dict            body    "not a list of key and value pairs"
+} {
+    case "$name file is refused" {
         refused {load [file join $cases $name.tcl]} [list FELQO DESCRIPTION $name $key] \
             [list "structure $name" "key $key" $fragment]
     }

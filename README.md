@@ -15,7 +15,7 @@ oscillator with optimized CCII" (Informacije MIDEM, 2016), built as a 400 to
 Two commands set up a fresh machine of the `chip` kind, where the EDA tools
 and the kit are already installed:
 
-    apt-get install -y --no-install-recommends make tcl8.6 patch gawk
+    apt-get install -y --no-install-recommends make tcl8.6
     export PDK_ROOT=/opt/pdk
 
 Then `make` builds every view and `make test` passes the tests:
