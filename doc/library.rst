@@ -110,7 +110,7 @@ Via1 and Via2 where the exit crosses the ring.
 
 The tilings built so far are listed in the following table. Area is the
 figure ``CELL.area_um2`` of the whole ``signoff run signoff/qosc.toml`` that
-``make budget`` made on commit f0cde83 on 2026-12-24 (``doc/run_budget.rst``).
+``make budget`` made on commit 720254f on 2026-12-24 (``doc/run_budget.rst``).
 The hand figure is the plan's ring outline plus the 30 nm by which pSD
 overlaps the ring's Activ on every side.
 
@@ -144,9 +144,10 @@ overlaps the ring's Activ on every side.
 
 All three pass the kit's KLayout DRC deck (density and antenna rules aside,
 as ``signoff`` runs them only on finished tiles), LVS and extraction in the
-same run. In that run the extracted ``hbt_mirror`` gives an X-to-Z DC transfer of
+same run. The extracted ``hbt_mirror`` gives an X-to-Z DC transfer of
 0.99747 at tt, 0.99372 at slow_hot and 0.99926 at fast_cold (bench
-``mirror``, row ``mirror_alpha_dc``). The loss is the two base currents that
+``mirror``, row ``mirror_alpha_dc``; per corner from ``signoff sim
+signoff/qosc.toml mirror`` on the same commit). The loss is the two base currents that
 X supplies, 1/(1 + 2/beta). The study deck ``benches/study/npn_beta.sp``
 (``make study``) gives beta = 799 for one kit npn13G2 at 75 uA and 27 °C,
 so the hand figure is 0.99750 against 0.99747 extracted.

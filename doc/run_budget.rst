@@ -8,7 +8,7 @@ Run budget
 CI must end within 60 minutes on two cores. The plan holds the layout build
 to 5 minutes, the unit tests and own checks to 5 minutes and the whole
 ``signoff run`` to 40 minutes. The figures below are wall times from
-``make budget`` (``lib/budget.sh``), run on commit f0cde83 on 2026-12-24
+``make budget`` (``lib/budget.sh``), run on commit 720254f on 2026-12-24
 under ``taskset -c 0,1``, so that it had the two cores of a CI machine.
 
 ``make budget`` cleans ``build/``, times ``make all`` on one job, then times
@@ -29,7 +29,7 @@ The build times are given in the following table.
    * - Step
      - Wall time (s)
    * - ``make all``: npn13G2 core by PCell, three layouts by Magic, three LVS netlists
-     - 2.9
+     - 3.0
 
 3 Sign-off checks by tiling
 ===========================
@@ -45,16 +45,16 @@ The check times of each tiling are given in the following table.
      - pex (s)
    * - ``hbt_pair``
      - 7.6
-     - 0.9
+     - 0.8
      - 0.8
    * - ``hbt_quad``
-     - 7.7
+     - 7.9
      - 0.9
      - 0.9
    * - ``hbt_mirror``
      - 7.5
      - 0.9
-     - 0.8
+     - 0.9
 
 4 Whole runs
 ============
@@ -67,9 +67,9 @@ The whole runs are given in the following table.
    * - Run
      - Wall time (s)
    * - ``signoff run signoff/qosc.toml`` (ends SIGNOFF OPEN)
-     - 8.9
+     - 8.7
    * - ``.ci/run`` on a clean ``build/``, empty HOME, two cores
-     - 18.9
+     - 18.1
 
 No bench of the oscillator exists yet, so the transient budget of the plan
 (about 130 runs of about 30 s each) is not measured. It is the open part of
