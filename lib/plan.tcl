@@ -128,7 +128,6 @@ proc ::felqo::plan {structure} {
 
     # tracks, with their extension to the exits and a via at their own exit
     set tracks [list]
-    set half [expr {[dict get $::felqo::leaf::hbt track_width] / 2}]
     for {set row 0} {$row < $rows} {incr row} {
         set y0 [expr {$row * $pitch_y - $by1}]
         foreach band {1 -1} {
@@ -151,7 +150,7 @@ proc ::felqo::plan {structure} {
 
     return [dict create name $name structure $structure columns $columns rows $rows \
         pitch [list $pitch_x $pitch_y] units $units slot_nets $slot_nets vias $vias \
-        exit_x $exit_x exit_width [dict get $exits width] tracks $tracks track_width [expr {2 * $half}] \
+        exit_x $exit_x exit_width [dict get $exits width] tracks $tracks track_width [dict get $::felqo::leaf::hbt track_width] \
         ring [dict create type [dict get $structure guard type] net [dict get $structure guard net] \
                   inner $inner outer $outer width $width] \
         box $outer]
