@@ -41,6 +41,9 @@ for cell in $cells; do
     done
 done
 
+# the whole run is timed to its end; a FAIL or ERROR still fails the budget
 start=$(now)
-signoff run signoff/qosc.toml > "$out/signoff.txt" 2>&1 || true
+status=0
+signoff run signoff/qosc.toml > "$out/signoff.txt" 2>&1 || status=$?
 echo "signoff whole $(took "$start" "$(now)") $(tail -n 1 "$out/signoff.txt" | cut -d' ' -f1-2)"
+exit $status

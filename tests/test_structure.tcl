@@ -43,7 +43,7 @@ foreach {name key change fragment} {
     pattern_ragged        pattern {dict set body pattern {{A B B} {A}}}           "rows differ"
     unknown_terminal      members {dict set body members A q e}                   "'q' is no terminal"
     missing_terminal      members {dict unset body members A e}                   "terminal e has no net"
-    zero_units            members {dict set body members A units 0}               "units"
+    zero_units            members {dict set body members A units 0}               "A: needs 'units' of at least 1"
     unknown_group_member  groups  {dict set body groups {{A} {C}}}                "unknown member 'C'"
     single_group          groups  {dict set body groups {{A B}}}                  "single group"
     unit_size             unit    {dict set body unit nx 0}                       "nx must be"
