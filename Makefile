@@ -10,18 +10,20 @@ MAGICRC        ?= $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_KIT    ?= $(KIT)/libs.tech/klayout
 STRUCTURES_DIR ?= structures
 BUILD          ?= build
+PYTHON_EXE     ?= python3
 
-export PDK_ROOT PDK
+export PDK_ROOT PDK PYTHON_EXE
 
 STRUCTURES := $(basename $(notdir $(wildcard $(STRUCTURES_DIR)/*.tcl)))
 CORE       := $(BUILD)/kit/npn13g2_core.gds
 GDS        := $(STRUCTURES:%=$(BUILD)/gds/%.gds)
 SPICE      := $(STRUCTURES:%=$(BUILD)/spice/%.spice)
 LIBRARY    := $(wildcard lib/*.tcl)
+CHECK_TOOLS := $(wildcard checks/*.tcl checks/*.py)
 STEP       := lib/step.sh
 LOG        := $(BUILD)/log
 
-.PHONY: all study test unit signoff budget clean
+.PHONY: all study test unit checks centroids rings latchup signoff budget clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(SPICE)
@@ -54,10 +56,57 @@ $(BUILD)/study/%/figures: benches/study/%.sp benches/run_deck.sh
 	@$(STEP) $* study $@ $(LOG)/$*.study.log -- benches/run_deck.sh $< $(BUILD)/study/$*
 
 # ---------------------------------------------------------------------------
+# Matching study: loop offset of the quad and of a one-line arrangement
+# under a Vbe gradient, from unit positions in the built GDS
+# ---------------------------------------------------------------------------
+
+MATCHING := benches/matching
+LINE_GDS := $(BUILD)/matching/gds/hbt_quad_line.gds
+
+$(LINE_GDS): $(MATCHING)/hbt_quad_line.tcl $(LIBRARY) $(CORE)
+	@$(STEP) hbt_quad_line layout $@ $(LOG)/hbt_quad_line.layout.log -- \
+	    env FELQO_DESCRIPTION=$< FELQO_CORE=$(CORE) FELQO_MAG=$(BUILD)/matching/mag/hbt_quad_line FELQO_GDS=$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) lib/layout.tcl
+
+$(BUILD)/study/quad_gradient/figures: $(BUILD)/gds/hbt_quad.gds $(LINE_GDS) $(MATCHING)/quad_gradient.sp \
+	    $(MATCHING)/offsets.tcl $(MATCHING)/run.sh $(CHECK_TOOLS)
+	@$(STEP) quad_gradient study $@ $(LOG)/quad_gradient.study.log -- \
+	    $(MATCHING)/run.sh $(BUILD)/study/quad_gradient $(BUILD)/gds/hbt_quad.gds $(LINE_GDS)
+
+study: $(BUILD)/study/quad_gradient/figures
+
+# ---------------------------------------------------------------------------
+# Own layout checks on every tiling
+# ---------------------------------------------------------------------------
+
+CENTROIDS   := $(STRUCTURES:%=$(BUILD)/checks/%.centroid)
+RINGS       := $(STRUCTURES:%=$(BUILD)/checks/%.guard_ring)
+LATCHUP     := $(STRUCTURES:%=$(BUILD)/checks/%.lu_b)
+
+checks: centroids rings latchup
+	@cat $(CENTROIDS) $(RINGS) $(LATCHUP)
+
+centroids: $(CENTROIDS)
+rings: $(RINGS)
+latchup: $(LATCHUP)
+
+$(BUILD)/checks/%.centroid: $(BUILD)/gds/%.gds $(STRUCTURES_DIR)/%.tcl $(CHECK_TOOLS) $(LIBRARY)
+	@$(STEP) $* centroid $@ $(LOG)/$*.centroid.log -- \
+	    tclsh checks/centroid.tcl -report $@ $< $(STRUCTURES_DIR)/$*.tcl
+
+$(BUILD)/checks/%.guard_ring: $(BUILD)/gds/%.gds $(STRUCTURES_DIR)/%.tcl $(CHECK_TOOLS) $(LIBRARY)
+	@$(STEP) $* ring $@ $(LOG)/$*.guard_ring.log -- \
+	    tclsh checks/guard_ring.tcl -report $@ $< $(STRUCTURES_DIR)/$*.tcl
+
+$(BUILD)/checks/%.lu_b: $(BUILD)/gds/%.gds $(CHECK_TOOLS)
+	@$(STEP) $* lu_b $@ $(LOG)/$*.lu_b.log -- \
+	    $(PYTHON_EXE) checks/lu_b.py gds=$< cell=$* report=$@
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: unit signoff
+test: unit checks signoff
 
 unit: all study
 	tclsh tests/run.tcl

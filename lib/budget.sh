@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------------------
 # budget.sh
-# Wall time of the build and of drc, lvs, pex a tiling
+# Wall time of build, checks, tests and sign-off
 # ---------------------------------------------------------------------------
 #
 # Run from the project root; the times go to build/budget/times.txt.
@@ -21,6 +21,18 @@ echo "# $(date -u +%Y-%m-%dT%H:%MZ) $(git rev-parse --short HEAD 2>/dev/null || 
 start=$(now)
 make -j1 all > "$out/build.txt" 2>&1
 echo "build all $(took "$start" "$(now)")"
+
+start=$(now)
+make -j1 checks > "$out/checks.txt" 2>&1
+echo "checks all $(took "$start" "$(now)")"
+
+start=$(now)
+make -j1 study > "$out/study.txt" 2>&1
+echo "study all $(took "$start" "$(now)")"
+
+start=$(now)
+tclsh tests/run.tcl > "$out/unit.txt" 2>&1
+echo "unit all $(took "$start" "$(now)")"
 
 cells=$(sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/qosc.toml | tr -d '",')
 for cell in $cells; do
