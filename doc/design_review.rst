@@ -48,7 +48,7 @@ yet, the row names its entry in ``signoff/pending``.
      - Q5 of one unit could not be halved cleanly, a dead oscillator read a short start-up, and shared ring rungs hid a deleted segment.
      - degrades the fault gate
      - Q4 and Q5 of two units each, failing numbers from dead runs, start-up against the target amplitude, rings that share no side.
-     - Built: ``hbt_mirror`` holds Q4 and Q5 as two units each, and every tiling closes its own ring from its own four straight segments. Not built yet: the ring check and the faults (``felqo:check:guard_ring``, ``felqo:fault:*``).
+     - Built: ``hbt_mirror`` holds Q4 and Q5 as two units each, and every tiling closes its own ring from its own four straight segments. The guard-ring check (``make rings``, ``doc/checks.rst``) runs on every tiling, and the tests ``guard ring fails two structures that share a rung`` and ``guard ring fails two structures whose shared rung is deleted`` cover the shared rung. The faults ``open_quad_emitter`` (caught by ``lvs:hbt_quad``) and ``delete_guard_segment`` (caught by the ring check as the fault's command) run in every ``signoff run``. Not built yet: the mirror-halving and bias faults, and the dead-run and start-up rules (``felqo:fault:halve_ccii3_mirror``, ``felqo:fault:shrink_ccii4_bias``, ``felqo:case:*``).
    * - R7
      - The core current reached 6.0 to 6.9 mA, and start-up from noise at minimum ITUNE took 109 ns.
      - blocks the 6 mA and 50 ns rows

@@ -21,11 +21,12 @@ and the kit are already installed:
 Then `make` builds every view and `make test` passes the tests:
 
     make          # build/gds/*.gds, build/mag/*/, build/spice/*.spice
-    make test     # unit tests, studies, and signoff run signoff/qosc.toml
+    make test     # unit tests, studies, own checks, signoff run signoff/qosc.toml
 
 `.ci/run` does the same on a clean clone, with an empty HOME, and prints the
-open items of `signoff/pending`. `make budget` measures the run times that
-`doc/run_budget.rst` records.
+open items of `signoff/pending`. `make checks` runs the own layout checks
+alone, and `make budget` measures the run times that `doc/run_budget.rst`
+records.
 
 ## 2 Tools
 
@@ -39,6 +40,7 @@ The tools below are needed and are used where the machine has them.
 | ngspice | 45 | benches and study decks |
 | `signoff` | 1.6c | the project's sign-off |
 | tclsh | 8.6 | descriptions, plans, netlists, unit tests |
+| Python with the klayout module | 3.11, klayout 0.30.12 | own layout checks (`PYTHON_EXE`, default `python3`) |
 | IHP SG13G2 kit | 0.3.0, in `$PDK_ROOT/ihp-sg13g2` | PCells, Magic technology, DRC deck, models |
 
 `signoff run signoff/qosc.toml` is the sign-off of this project. Only a run
@@ -56,10 +58,11 @@ on this machine, so none is replaced.
 |---|---|
 | `lib/` | the Tcl package `felqo` (descriptions, plans, leaf cells, tiler, netlist writer), the PCell script and the build steps |
 | `structures/` | one description for each matched structure |
-| `benches/` | ngspice decks; `benches/study/` holds decks with ideal bias that no block signs off |
+| `benches/` | ngspice decks; `benches/study/` and `benches/matching/` hold decks with ideal bias that no block signs off |
+| `checks/` | own layout checks: centroid, guard ring, LU.b |
 | `signoff/` | `qosc.toml`, the locked `qosc.limits.toml`, and `pending` |
-| `tests/` | `run.tcl`, the test files, `cases/` (inputs written here) and `misses` |
-| `doc/` | the library datasheet, design review table, bench rules and run budget |
+| `tests/` | `run.tcl`, the test files, `cases/` (inputs written here), `faults/` (planted patches) and `misses` |
+| `doc/` | the library datasheet, own checks, design review table, bench rules and run budget |
 
 Nothing under `build/` is committed. The kit's npn13G2 core is generated there
 by its own PCell at every build.
@@ -67,6 +70,7 @@ by its own PCell at every build.
 ## 4 Documents
 
 - `doc/library.rst`: leaf cells, tiler and the tilings with their areas.
+- `doc/checks.rst`: the own layout checks, their planted cases, the faults and the gradient bench.
 - `doc/design_review.rst`: the review findings and what covers each.
 - `doc/bench_plan.rst`: rules fixed for the benches and the conveyor to come.
 - `doc/run_budget.rst`: measured build and check times.
