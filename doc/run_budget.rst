@@ -79,8 +79,8 @@ The whole runs are given in the following table.
      - Wall time (s)
    * - ``signoff run signoff/qosc.toml`` (ends SIGNOFF OPEN), faults included
      - 19.7
-   * - ``.ci/run`` on a clean clone of d804959, empty HOME, ``taskset -c 2,3``
-     - 86
+   * - ``.ci/run`` on a clean clone of 21bb90b, empty HOME, ``taskset -c 0,1``
+     - 72.7
 
 No bench of the oscillator exists yet, so the transient budget of the plan
 (about 130 runs of about 30 s each) is not measured. It is the open part of
