@@ -69,7 +69,7 @@ $(LINE_GDS): $(MATCHING)/hbt_quad_line.tcl $(LIBRARY) $(CORE)
 	    magic -dnull -noconsole -rcfile $(MAGICRC) lib/layout.tcl
 
 $(BUILD)/study/quad_gradient/figures: $(BUILD)/gds/hbt_quad.gds $(LINE_GDS) $(MATCHING)/quad_gradient.sp \
-	    $(MATCHING)/offsets.tcl $(MATCHING)/run.sh $(CHECK_TOOLS)
+	    $(MATCHING)/offsets.tcl $(MATCHING)/run.sh benches/run_deck.sh $(CHECK_TOOLS)
 	@$(STEP) quad_gradient study $@ $(LOG)/quad_gradient.study.log -- \
 	    $(MATCHING)/run.sh $(BUILD)/study/quad_gradient $(BUILD)/gds/hbt_quad.gds $(LINE_GDS)
 

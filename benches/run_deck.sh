@@ -4,15 +4,17 @@
 # One ngspice deck in its own run folder
 # ---------------------------------------------------------------------------
 #
-# benches/run_deck.sh DECK FOLDER  -> FOLDER/figures holds its "name = value" lines
+# benches/run_deck.sh DECK FOLDER [FILE ...]  -> FOLDER/figures holds its
+# "name = value" lines; each FILE is copied beside the deck
 
 set -euo pipefail
 deck=$1 folder=$2
+shift 2
 kit=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/ngspice
 
 rm -rf "$folder"
 mkdir -p "$folder"
-cp "$deck" "$folder/"
+cp "$deck" "$@" "$folder/"
 cp "$kit/.spiceinit" "$folder/"
 cd "$folder"
 
@@ -27,11 +29,12 @@ if grep -qiE "$refused" run.log; then
     exit 1
 fi
 
-# every figure must be one number
+# every figure must be one number; ngspice writes small ones as 1.2E-05
+figure='^[a-z_0-9]+ = -?[0-9.]+([eE][-+]?[0-9]+)?$'
 grep -E '^[a-z_0-9]+ = ' run.log > figures.tmp || { echo "no figures in $deck" >&2; exit 1; }
-if grep -vqE '^[a-z_0-9]+ = -?[0-9.]+(e[-+]?[0-9]+)?$' figures.tmp; then
+if grep -vqE "$figure" figures.tmp; then
     echo "unparsed figure in $deck:" >&2
-    grep -vE '^[a-z_0-9]+ = -?[0-9.]+(e[-+]?[0-9]+)?$' figures.tmp >&2
+    grep -vE "$figure" figures.tmp >&2
     exit 1
 fi
 mv figures.tmp figures

@@ -178,12 +178,7 @@ def main():
                 print(f"  {problem}")
         else:
             print(f"ring {name} {index} PASS closed {kind} loop on all four sides of {box_text(box)}, tied to {net}, shared with no other ring")
-    sys.exit(1 if failed else 0)
+    return 1 if failed else 0
 
 
-try:
-    main()
-except CheckError as error:
-    sg13g2.fail(TOOL, error)
-except Exception as error:  # a crash must never read as a pass or a plain fail
-    sg13g2.fail(TOOL, f"crashed: {type(error).__name__}: {error}")
+sg13g2.run(TOOL, main)

@@ -83,9 +83,4 @@ def main():
         print(f"unit {x:.1f} {y:.1f} c={c} b={b} e={e}")
 
 
-try:
-    main()
-except CheckError as error:
-    sg13g2.fail(TOOL, error)
-except Exception as error:  # a crash must never read as a pass or a plain fail
-    sg13g2.fail(TOOL, f"crashed: {type(error).__name__}: {error}")
+sg13g2.run(TOOL, main)

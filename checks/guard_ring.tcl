@@ -95,13 +95,7 @@ proc ::felqo::check::guard_ring_main {arguments} {
             lappend lines "guard_ring: $line"
         }
     }
-    puts [join $lines \n]
-    if {!$failed && $report ne ""} {
-        set file [open $report w]
-        puts $file [join $lines \n]
-        close $file
-    }
-    return $failed
+    return [finish $lines $failed $report]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -123,10 +123,4 @@ def main():
     return status
 
 
-try:
-    status = main()
-except CheckError as error:
-    sg13g2.fail(TOOL, error)
-except Exception as error:  # a crash must never read as a pass or a plain fail
-    sg13g2.fail(TOOL, f"crashed: {type(error).__name__}: {error}")
-sys.exit(status)
+sg13g2.run(TOOL, main)

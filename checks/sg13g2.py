@@ -52,6 +52,17 @@ def fail(tool, message):
     sys.exit(2)
 
 
+def run(tool, main):
+    """Run a check's main and exit with its status; status 2 for any error."""
+    try:
+        status = main()
+    except CheckError as error:
+        fail(tool, error)
+    except Exception as error:  # a crash must never read as a pass or a plain fail
+        fail(tool, f"crashed: {type(error).__name__}: {error}")
+    sys.exit(status or 0)
+
+
 def arguments():
     """NAME=VALUE words of the command line."""
     given = {}

@@ -39,6 +39,18 @@ proc ::felqo::check::run_script {script args} {
     return [list $status $output]
 }
 
+# Print a check's lines, write them to the report file on a pass, and
+# return the exit status.
+proc ::felqo::check::finish {lines failed report} {
+    puts [join $lines \n]
+    if {!$failed && $report ne ""} {
+        set file [open $report w]
+        puts $file [join $lines \n]
+        close $file
+    }
+    return $failed
+}
+
 # Units of a structure's cell in a GDS, as dictionaries with x, y (nm) and
 # the label field of each terminal, as gds_units.py printed them.
 proc ::felqo::check::read_units {gds structure} {

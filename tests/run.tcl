@@ -61,6 +61,21 @@ proc ::test::refused {script prefix fragments} {
     return $message
 }
 
+# "name = value" lines of a bench's figures file
+proc ::test::figures {path} {
+    set file [open $path r]
+    set figures [dict create]
+    foreach line [split [string trim [read $file]] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            close $file
+            error "unparsed line '$line' in $path"
+        }
+        dict set figures $name $value
+    }
+    close $file
+    return $figures
+}
+
 # fresh registry for each description read
 proc ::test::load {path} {
     set ::felqo::structures [dict create]

@@ -48,20 +48,6 @@ proc ::test::offsets_fail {quad line fragments} {
     }
 }
 
-proc ::test::read_figures {path} {
-    set file [open $path r]
-    set figures [dict create]
-    foreach line [split [string trim [read $file]] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            close $file
-            error "unparsed line '$line' in $path"
-        }
-        dict set figures $name $value
-    }
-    close $file
-    return $figures
-}
-
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -91,7 +77,7 @@ case "quad gradient bench runs" {
 # currents give the loop a small offset of its own, so the gradient-only part
 # is compared with the hand figure.
 case "line offset agrees with the hand figure" {
-    set figures [read_figures [file join $bench figures]]
+    set figures [figures [file join $bench figures]]
     set hand_x [dict get $figures line_hand_x_mv]
     set hand_y [dict get $figures line_hand_y_mv]
     if {abs($hand_x) >= abs($hand_y)} {
@@ -111,7 +97,7 @@ case "line offset agrees with the hand figure" {
 }
 
 case "quad cancels the gradient" {
-    set figures [read_figures [file join $bench figures]]
+    set figures [figures [file join $bench figures]]
     set quad [dict get $figures quad_magnitude_mv]
     set line [dict get $figures line_magnitude_mv]
     foreach axis {x y} {

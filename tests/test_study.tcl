@@ -13,20 +13,6 @@ proc ::test::run_deck {name} {
     return [list $code $output $folder]
 }
 
-proc ::test::figures {path} {
-    set file [open $path r]
-    set figures [dict create]
-    foreach line [split [string trim [read $file]] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            close $file
-            error "unparsed line '$line' in $path"
-        }
-        dict set figures $name $value
-    }
-    close $file
-    return $figures
-}
-
 case "deck runner reads a good deck" {
     lassign [run_deck deck_good] code output folder
     expect {$code == 0} "runner failed: $output"
