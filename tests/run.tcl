@@ -76,6 +76,27 @@ proc ::test::figures {path} {
     return $figures
 }
 
+# Run a command; return its exit status (-1 when it could not start) and
+# its output with stderr.
+proc ::test::run_command {args} {
+    set status 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# A text file where a layout is expected.
+proc ::test::garbled_file {path text} {
+    file mkdir [file dirname $path]
+    set file [open $path w]
+    puts $file $text
+    close $file
+    return $path
+}
+
 # fresh registry for each description read
 proc ::test::load {path} {
     set ::felqo::structures [dict create]

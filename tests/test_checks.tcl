@@ -23,12 +23,7 @@ proc ::test::planted {name args} {
 # Run a check script; return its exit status and output.
 proc ::test::run_check {script args} {
     variable root
-    set status 0
-    if {[catch {exec tclsh [file join $root checks $script] {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    return [list $status $output]
+    return [run_command tclsh [file join $root checks $script] {*}$args]
 }
 
 proc ::test::expect_status {result wanted fragments} {
@@ -144,35 +139,31 @@ case "centroid fails the mirror with one Q5 unit moved 10 nm" {
     expect_status [run_check centroid.tcl $layout $structures/hbt_mirror.tcl] 1 {"groups Q4 and Q5 lie 5.0 nm apart"}
 }
 
-case "centroid stops on a missing GDS" {
-    expect_status [run_check centroid.tcl $scratch/absent.gds $structures/hbt_quad.tcl] 2 {"cannot read"}
-}
-
-case "centroid stops on a garbled GDS" {
-    set file [open $scratch/garbled.gds w]
-    puts $file "not a stream file"
-    close $file
-    expect_status [run_check centroid.tcl $scratch/garbled.gds $structures/hbt_quad.tcl] 2 {"cannot read"}
-}
-
-case "centroid stops on a GDS without the structure's cell" {
-    expect_status [run_check centroid.tcl [gds hbt_pair] $structures/hbt_quad.tcl] 2 {"holds no cell hbt_quad"}
-}
-
-case "centroid stops on a missing description" {
-    expect_status [run_check centroid.tcl [gds hbt_quad] $scratch/absent.tcl] 2 {"cannot be read"}
-}
-
-case "centroid stops on a garbled description" {
-    expect_status [run_check centroid.tcl [gds hbt_quad] $cases/garbled.tcl] 2 {"description"}
-}
-
 case "centroid stops without PYTHON_EXE" {
     set saved $::env(PYTHON_EXE)
     set ::env(PYTHON_EXE) ""
     set result [run_check centroid.tcl [gds hbt_quad] $structures/hbt_quad.tcl]
     set ::env(PYTHON_EXE) $saved
     expect_status $result 2 {"PYTHON_EXE is not set"}
+}
+
+# ---------------------------------------------------------------------------
+# Inputs that neither check can judge
+# ---------------------------------------------------------------------------
+
+garbled_file $scratch/garbled.gds "not a stream file"
+foreach {check label} {centroid.tcl centroid guard_ring.tcl {guard ring}} {
+    set quad [file join $structures hbt_quad.tcl]
+    foreach {what layout description fragment} [list \
+            "a missing GDS"                      $scratch/absent.gds  $quad               "cannot read" \
+            "a garbled GDS"                      $scratch/garbled.gds $quad               "cannot read" \
+            "a GDS without the structure's cell" [gds hbt_pair]       $quad               "holds no cell hbt_quad" \
+            "a missing description"              [gds hbt_quad]       $scratch/absent.tcl "cannot be read" \
+            "a garbled description"              [gds hbt_quad]       $cases/garbled.tcl  "description"] {
+        case "$label stops on $what" {
+            expect_status [run_check $check $layout $description] 2 [list $fragment]
+        }
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -241,25 +232,6 @@ case "guard ring fails a ring tied to another net" {
     lassign [::felqo::check::run_script gds_rings.py gds [gds hbt_quad] rings hbt_quad:ptap:a] status output
     expect {$status == 1} "status $status: $output"
     expect {[string first "tied to vss, not to its net a" $output] >= 0} $output
-}
-
-case "guard ring stops on a missing GDS" {
-    expect_status [run_check guard_ring.tcl $scratch/absent.gds $structures/hbt_quad.tcl] 2 {"cannot read"}
-}
-
-case "guard ring stops on a garbled GDS" {
-    set file [open $scratch/garbled_ring.gds w]
-    puts $file "not a stream file"
-    close $file
-    expect_status [run_check guard_ring.tcl $scratch/garbled_ring.gds $structures/hbt_quad.tcl] 2 {"cannot read"}
-}
-
-case "guard ring stops on a GDS without the structure's cell" {
-    expect_status [run_check guard_ring.tcl [gds hbt_pair] $structures/hbt_quad.tcl] 2 {"holds no cell hbt_quad"}
-}
-
-case "guard ring stops on a garbled description" {
-    expect_status [run_check guard_ring.tcl [gds hbt_quad] $cases/garbled.tcl] 2 {"description"}
 }
 
 case "guard ring stops on a report line it cannot read" {

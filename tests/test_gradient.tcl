@@ -117,11 +117,7 @@ case "offsets.tcl refuses a missing GDS" {
 }
 
 case "offsets.tcl refuses a garbled GDS" {
-    set garbled [file join $scratch garbled hbt_quad_line.gds]
-    file mkdir [file dirname $garbled]
-    set file [open $garbled w]
-    puts $file "hbt_quad_line, not a stream file"
-    close $file
+    set garbled [garbled_file [file join $scratch garbled hbt_quad_line.gds] "hbt_quad_line, not a stream file"]
     offsets_fail $quad_gds $garbled {"offsets: line:" "gds_units"}
 }
 

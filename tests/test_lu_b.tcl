@@ -6,23 +6,13 @@
 set scratch [file join $root build test_lu_b]
 file delete -force $scratch
 
-# Exit status and output of a command, stderr included.
-proc ::test::lu_b_exec {args} {
-    set status 0
-    if {[catch {exec {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    return [list $status $output]
-}
-
 # Test layout in its own folder; options are NAME=VALUE words.
 proc ::test::lu_b_layout {folder areas args} {
     variable root
     set out [file join $root build test_lu_b $folder case.gds]
     file mkdir [file dirname $out]
     set command [list $::env(PYTHON_EXE) [file join $root tests cases lu_b_layout.py] out=$out areas=$areas {*}$args]
-    lassign [lu_b_exec {*}$command] status output
+    lassign [run_command {*}$command] status output
     expect {$status == 0 && [file exists $out]} "test layout not written: $output"
     return $out
 }
@@ -30,7 +20,7 @@ proc ::test::lu_b_layout {folder areas args} {
 # Check with NAME=VALUE words as given.
 proc ::test::lu_b_check {args} {
     variable root
-    return [lu_b_exec $::env(PYTHON_EXE) [file join $root checks lu_b.py] {*}$args]
+    return [run_command $::env(PYTHON_EXE) [file join $root checks lu_b.py] {*}$args]
 }
 
 proc ::test::lu_b_case {folder areas args} {
@@ -132,11 +122,7 @@ case "LU.b refuses a missing GDS" {
 }
 
 case "LU.b refuses a garbled GDS" {
-    set path [file join $scratch garbled garbled.gds]
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts $file "not a layout"
-    close $file
+    set path [garbled_file [file join $scratch garbled garbled.gds] "not a layout"]
     lu_b_refused [lu_b_check gds=$path cell=lu_b_case] "cannot read"
 }
 
