@@ -10,5 +10,11 @@ namespace eval ::felqo {
 foreach part {structure leaf plan netlist draw} {
     source [file join $::felqo::home $part.tcl]
 }
+foreach kind {hbt mos mim rppd} {
+    set part [file join $::felqo::home leaf_$kind.tcl]
+    if {[file exists $part]} {
+        source $part
+    }
+}
 
 package provide felqo 0.1

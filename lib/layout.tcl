@@ -33,7 +33,7 @@ if {[catch {
     # repeatable cut placement in the GDS
     random seed 1
     cd $mag
-    ::felqo::draw $plan $core
+    ::felqo::draw $plan [dict create core $core]
     set cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
     writeall force {*}$cells
     load $name

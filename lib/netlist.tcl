@@ -8,7 +8,7 @@ namespace eval ::felqo {}
 proc ::felqo::netlist {plan source} {
     set structure [dict get $plan structure]
     set name [dict get $plan name]
-    set substrate [dict get $plan ring net]
+    set leaf [dict get $plan leaf]
 
     set lines [list]
     lappend lines "* $name: LVS netlist of the tiling"
@@ -16,9 +16,7 @@ proc ::felqo::netlist {plan source} {
     lappend lines ""
     lappend lines ".subckt $name [join [dict get $structure nets] { }]"
     foreach unit [dict get $plan units] {
-        set nets [dict get $unit nets]
-        lappend lines [format "X%-8s %s %s %s %s npn13G2 Nx=1" [dict get $unit instance] \
-            [dict get $nets c] [dict get $nets b] [dict get $nets e] $substrate]
+        lappend lines [${leaf}::line $structure $unit]
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

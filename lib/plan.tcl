@@ -5,25 +5,10 @@
 
 namespace eval ::felqo {}
 
-# Nets of one unit, by terminal, for a member or a dummy.
-proc ::felqo::unit_nets {structure member} {
-    set tie [dict get $structure dummies tie]
-    set nets [dict create]
-    foreach terminal {c b e} {
-        if {$member eq "dummy"} {
-            dict set nets $terminal $tie
-        } else {
-            dict set nets $terminal [dict get $structure members $member $terminal]
-        }
-    }
-    return $nets
-}
-
 # Give each net of a row a slot of one band. The tie net takes the
 # outermost slot, so that every dummy reaches it at the same place; the
 # other nets fill from the device outwards, and spare slots carry the tie.
-proc ::felqo::assign_slots {structure row_label nets_in_order band_name} {
-    set slots [dict get $::felqo::leaf::hbt slots]
+proc ::felqo::assign_slots {structure row_label nets_in_order band_name slots cell_name} {
     set tie [dict get $structure dummies tie]
     set signals [list]
     foreach net $nets_in_order {
@@ -33,7 +18,7 @@ proc ::felqo::assign_slots {structure row_label nets_in_order band_name} {
     }
     if {[llength $signals] > $slots - 1} {
         refuse [dict get $structure name] pattern \
-            "$row_label needs [llength $signals] $band_name tracks besides the tie, hbt_unit has [expr {$slots - 1}]"
+            "$row_label needs [llength $signals] $band_name tracks besides the tie, $cell_name has [expr {$slots - 1}]"
     }
     set assigned [list]
     for {set slot 0} {$slot < $slots} {incr slot} {
@@ -42,14 +27,21 @@ proc ::felqo::assign_slots {structure row_label nets_in_order band_name} {
     return $assigned
 }
 
+proc ::felqo::band_name {band} {
+    return [expr {$band > 0 ? "top" : "bottom"}]
+}
+
+# Track centre of a slot, about the unit origin.
+proc ::felqo::track_y {bands band slot} {
+    return [expr {$band * ([dict get $bands $band first] + $slot * [dict get $bands $band pitch])}]
+}
+
 proc ::felqo::plan {structure} {
     set name [dict get $structure name]
-    if {[dict get $structure device] ne "npn13G2"} {
-        refuse $name device "[dict get $structure device] has no leaf cell yet"
-    }
-    if {[dict get $structure unit nx] != 1} {
-        refuse $name unit "hbt_unit holds an npn13G2 of nx 1 only"
-    }
+    set leaf [::felqo::leaf::of $structure]
+    ${leaf}::accept $structure
+    set cells [${leaf}::cells $structure]
+    set bands [${leaf}::bands $structure]
 
     set pattern [dict get $structure pattern]
     set dummy_rows [dict get $structure dummies rows]
@@ -57,65 +49,100 @@ proc ::felqo::plan {structure} {
     set columns [expr {[llength [lindex $pattern 0]] + 2 * $dummy_columns}]
     set rows [expr {[llength $pattern] + 2 * $dummy_rows}]
 
-    lassign [::felqo::leaf::hbt_box] bx1 by1 bx2 by2
+    # every cell of the leaf spans the same rows
+    lassign [dict get $cells unit box] bx1 by1 bx2 by2
+    dict for {role cell} $cells {
+        lassign [dict get $cell box] cx1 cy1
+        if {$cy1 != $by1 || [lindex [dict get $cell box] 3] != $by2} {
+            error "leaf of [dict get $structure device]: cell $role spans other rows than the unit"
+        }
+    }
     set pitch_x [expr {$bx2 - $bx1}]
     set pitch_y [expr {$by2 - $by1}]
 
-    # members and dummies on the grid; grid row 0 is the bottom row
-    set units [list]
-    set count [dict create]
-    set dummy_count 0
-    for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+    # member of each grid place; grid row 0 is the bottom row
+    set grid [dict create]
+    for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set pattern_row [expr {$rows - 1 - $dummy_rows - $row}]
             set pattern_column [expr {$column - $dummy_columns}]
             if {$pattern_row < 0 || $pattern_row >= [llength $pattern]
                     || $pattern_column < 0 || $pattern_column >= [llength [lindex $pattern 0]]} {
-                set member dummy
-                set instance D[incr dummy_count]
+                dict set grid $row $column dummy
             } else {
-                set member [lindex $pattern $pattern_row $pattern_column]
-                dict incr count $member
-                set instance ${member}_[dict get $count $member]
+                dict set grid $row $column [lindex $pattern $pattern_row $pattern_column]
             }
-            lappend units [dict create instance $instance member $member row $row column $column \
-                x [expr {$column * $pitch_x - $bx1}] y [expr {$row * $pitch_y - $by1}] \
-                nets [unit_nets $structure $member]]
         }
     }
 
-    # track slots of each row
+    # column edges from the widths of the cells in the top row
+    set edges [list 0]
+    for {set column 0} {$column < $columns} {incr column} {
+        set role [${leaf}::role $structure [dict get $grid [expr {$rows - 1}] $column] $column $columns]
+        lassign [dict get $cells $role box] cx1 - cx2
+        lappend edges [expr {[lindex $edges end] + $cx2 - $cx1}]
+    }
+
+    # units, top row first
+    set units [list]
+    set count [dict create]
+    set dummy_count 0
+    for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set member [dict get $grid $row $column]
+            set role [${leaf}::role $structure $member $column $columns]
+            lassign [dict get $cells $role box] cx1 - cx2
+            if {$cx2 - $cx1 != [lindex $edges $column+1] - [lindex $edges $column]} {
+                error "leaf of [dict get $structure device]: cell $role does not fit column $column"
+            }
+            if {$member eq "dummy"} {
+                set instance D[incr dummy_count]
+            } else {
+                dict incr count $member
+                set instance ${member}_[dict get $count $member]
+            }
+            lappend units [dict create instance $instance member $member role $role row $row column $column \
+                x [expr {[lindex $edges $column] - $cx1}] y [expr {$row * $pitch_y - $by1}] \
+                nets [${leaf}::nets $structure $role $member]]
+        }
+    }
+
+    # track slots of each row, nets in the order that the vias meet them
     set slot_nets [dict create]
     for {set row 0} {$row < $rows} {incr row} {
-        set top [list]
-        set bottom [list]
+        set reached [dict create 1 {} -1 {}]
         foreach unit $units {
             if {[dict get $unit row] != $row} continue
-            lappend top [dict get $unit nets c] [dict get $unit nets e]
-            lappend bottom [dict get $unit nets b]
+            foreach via [dict get $cells [dict get $unit role] vias] {
+                lassign $via terminal
+                dict lappend reached [${leaf}::terminal_band $terminal] [dict get $unit nets $terminal]
+            }
         }
         set label "row [expr {$rows - $dummy_rows - $row}]"
-        dict set slot_nets $row 1 [assign_slots $structure $label $top top]
-        dict set slot_nets $row -1 [assign_slots $structure $label $bottom bottom]
+        foreach band {1 -1} {
+            dict set slot_nets $row $band [assign_slots $structure $label [dict get $reached $band] \
+                [band_name $band] [dict get $bands $band slots] "the [dict get $structure device] leaf"]
+        }
     }
 
     # a via from each terminal to the slot of its net
     set vias [list]
     foreach unit $units {
         set row [dict get $unit row]
-        foreach terminal {c e b} {
-            set band [::felqo::leaf::hbt_band $terminal]
+        foreach via [dict get $cells [dict get $unit role] vias] {
+            lassign $via terminal dx
+            set band [${leaf}::terminal_band $terminal]
             set net [dict get $unit nets $terminal]
             set slot [lsearch -exact [dict get $slot_nets $row $band] $net]
-            lassign [::felqo::leaf::hbt_via $terminal $slot] dx dy
-            lappend vias [dict create net $net \
-                x [expr {[dict get $unit x] + $dx}] y [expr {[dict get $unit y] + $dy}]]
+            lappend vias [dict create net $net band $band \
+                x [expr {[dict get $unit x] + $dx}] y [expr {[dict get $unit y] + [track_y $bands $band $slot]}] \
+                width [dict get $bands $band via_width] height [dict get $bands $band width]]
         }
     }
 
     # Metal3 exits at the right edge of the array
     set exits [dict get $::felqo::leaf::exits]
-    set array_right [expr {$columns * $pitch_x}]
+    set array_right [lindex $edges end]
     set array_top [expr {$rows * $pitch_y}]
     set nets [dict get $structure nets]
     set exit_x [dict create]
@@ -133,25 +160,32 @@ proc ::felqo::plan {structure} {
         foreach band {1 -1} {
             set slot 0
             foreach net [dict get $slot_nets $row $band] {
-                set y [expr {$y0 + [::felqo::leaf::hbt_track_y $band $slot]}]
+                set y [expr {$y0 + [track_y $bands $band $slot]}]
                 lappend tracks [dict create net $net row $row band $band slot $slot y $y \
-                    x1 $array_right x2 $track_end]
+                    width [dict get $bands $band width] x1 $array_right x2 $track_end]
                 incr slot
             }
         }
     }
 
-    # guard ring around the array and exits
+    # guard ring around the array and exits, and the well that holds an ntap ring
+    set ring [${leaf}::ring $structure]
     set gap [dict get $::felqo::leaf::guard gap]
     set width [dict get $::felqo::leaf::guard width]
     set inner [list [expr {-$gap}] [expr {-$gap}] [expr {$track_end + $gap}] [expr {$array_top + $gap}]]
     lassign $inner ix1 iy1 ix2 iy2
     set outer [list [expr {$ix1 - $width}] [expr {$iy1 - $width}] [expr {$ix2 + $width}] [expr {$iy2 + $width}]]
+    set box $outer
+    if {[dict get $ring well] ne "none"} {
+        set margin [dict get $ring well_margin]
+        lassign $outer ox1 oy1 ox2 oy2
+        set box [list [expr {$ox1 - $margin}] [expr {$oy1 - $margin}] [expr {$ox2 + $margin}] [expr {$oy2 + $margin}]]
+    }
 
-    return [dict create name $name structure $structure columns $columns rows $rows \
-        pitch [list $pitch_x $pitch_y] units $units slot_nets $slot_nets vias $vias \
-        exit_x $exit_x exit_width [dict get $exits width] tracks $tracks track_width [dict get $::felqo::leaf::hbt track_width] \
-        ring [dict create type [dict get $structure guard type] net [dict get $structure guard net] \
-                  inner $inner outer $outer width $width] \
-        box $outer]
+    return [dict create name $name structure $structure leaf $leaf columns $columns rows $rows \
+        pitch [list $pitch_x $pitch_y] edges $edges units $units slot_nets $slot_nets vias $vias \
+        exit_x $exit_x exit_width [dict get $exits width] tracks $tracks \
+        ring [dict merge $ring [dict create type [dict get $structure guard type] net [dict get $structure guard net] \
+                  inner $inner outer $outer width $width]] \
+        box $box]
 }

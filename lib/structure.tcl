@@ -219,20 +219,19 @@ proc ::felqo::validate {name body} {
         }
         lappend used [dict get $guard net]
     }
-    if {$device eq "npn13G2" && $type ne "ptap"} {
-        refuse $name guard "an npn13G2 structure needs a ptap ring, which is its substrate tie"
-    }
-    if {$device eq "npn13G2" && [dict get $dummies tie] ne [dict get $guard net]} {
-        refuse $name dummies "an npn13G2 structure ties its dummies to the ring net [dict get $guard net], because each unit straps its substrate ring to the tie track"
-    }
-
     foreach net $nets {
         if {$net ni $used} {
             refuse $name nets "net $net is used by nothing"
         }
     }
 
-    return [dict merge [dict create name $name] $body]
+    # device rules of its leaf, where the leaf is drawn already
+    set structure [dict merge [dict create name $name] $body]
+    set leaf ::felqo::leaf::[dict get $::felqo::leaf::kinds $device]
+    if {[namespace which -command ${leaf}::accept] ne ""} {
+        ${leaf}::accept $structure
+    }
+    return $structure
 }
 
 # The command that a description file calls.

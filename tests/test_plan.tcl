@@ -17,8 +17,11 @@ case "four top-band nets besides the tie are refused" {
 
 case "a device without a leaf cell is refused" {
     set structure [load [file join $cases valid_pair.tcl]]
-    dict set structure device cap_cmim
-    refused {::felqo::plan $structure} {FELQO DESCRIPTION valid_pair device} {"has no leaf cell"}
+    set kinds $::felqo::leaf::kinds
+    dict set ::felqo::leaf::kinds npn13G2 nokit
+    set code [catch {refused {::felqo::plan $structure} {FELQO DESCRIPTION valid_pair device} {"has no leaf cell"}} message]
+    set ::felqo::leaf::kinds $kinds
+    expect {$code == 0} $message
 }
 
 proc ::test::centroid {plan members} {

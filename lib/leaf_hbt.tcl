@@ -1,0 +1,170 @@
+# ---------------------------------------------------------------------------
+# leaf_hbt.tcl
+# hbt_unit: one npn13G2 with its straps and tracks
+# ---------------------------------------------------------------------------
+
+namespace eval ::felqo::leaf::hbt {
+    namespace path ::felqo::leaf
+
+    # in nm about the emitter centre of the kit core
+    variable geometry {
+        core_cell     npn13G2_core
+        core_box      {-3350 -3330 3350 3780}
+        margin        200
+        track_width   300
+        track_pitch   600
+        track_first   1200
+        slots         4
+        jog_width     300
+        c_jog_x       0
+        b_jog_x       0
+        e_jog_x       1500
+        e_strap       {0 -150 1650 150}
+        c_pad_top     1010
+        b_pad_bottom  -1020
+        tie_strip     {2650 -2630 3150 3080}
+        tie_inset     70
+        tie_via_x     2900
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Questions of the tiler
+# ---------------------------------------------------------------------------
+
+proc ::felqo::leaf::hbt::accept {structure} {
+    set name [dict get $structure name]
+    if {[dict get $structure unit nx] != 1} {
+        ::felqo::refuse $name unit "hbt_unit holds an npn13G2 of nx 1 only"
+    }
+    if {[dict get $structure guard type] ne "ptap"} {
+        ::felqo::refuse $name guard "an npn13G2 structure needs a ptap ring, which is its substrate tie"
+    }
+    if {[dict get $structure dummies tie] ne [dict get $structure guard net]} {
+        ::felqo::refuse $name dummies "an npn13G2 structure ties its dummies to the ring net [dict get $structure guard net], because each unit straps its substrate ring to the tie track"
+    }
+}
+
+# Unit box: the core box grown by the margin on all four sides.
+proc ::felqo::leaf::hbt::box {} {
+    variable geometry
+    lassign [dict get $geometry core_box] x1 y1 x2 y2
+    set m [dict get $geometry margin]
+    return [list [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]]
+}
+
+proc ::felqo::leaf::hbt::cells {structure} {
+    variable geometry
+    set vias [list [list c [dict get $geometry c_jog_x]] [list e [dict get $geometry e_jog_x]] \
+        [list b [dict get $geometry b_jog_x]]]
+    set cell [dict create box [box] vias $vias]
+    return [dict create unit $cell dummy $cell]
+}
+
+proc ::felqo::leaf::hbt::bands {structure} {
+    variable geometry
+    set band [dict create first [dict get $geometry track_first] pitch [dict get $geometry track_pitch] \
+        width [dict get $geometry track_width] slots [dict get $geometry slots] \
+        via_width [dict get $geometry jog_width]]
+    return [dict create 1 $band -1 $band]
+}
+
+proc ::felqo::leaf::hbt::terminal_band {terminal} {
+    return [dict get {c 1 e 1 b -1} $terminal]
+}
+
+proc ::felqo::leaf::hbt::role {structure member column columns} {
+    return [expr {$member eq "dummy" ? "dummy" : "unit"}]
+}
+
+proc ::felqo::leaf::hbt::nets {structure role member} {
+    set nets [dict create]
+    foreach terminal {c b e} {
+        if {$member eq "dummy"} {
+            dict set nets $terminal [dict get $structure dummies tie]
+        } else {
+            dict set nets $terminal [dict get $structure members $member $terminal]
+        }
+    }
+    return $nets
+}
+
+proc ::felqo::leaf::hbt::line {structure unit} {
+    set nets [dict get $unit nets]
+    return [format "X%-8s %s %s %s %s npn13G2 Nx=1" [dict get $unit instance] \
+        [dict get $nets c] [dict get $nets b] [dict get $nets e] [dict get $structure guard net]]
+}
+
+proc ::felqo::leaf::hbt::ring {structure} {
+    return [dict create tap psc well none]
+}
+
+# ---------------------------------------------------------------------------
+# Drawing: kit core, Metal1 jogs and Metal2 tracks
+# ---------------------------------------------------------------------------
+
+proc ::felqo::leaf::hbt::track_y {band slot} {
+    variable geometry
+    return [expr {$band * ([dict get $geometry track_first] + $slot * [dict get $geometry track_pitch])}]
+}
+
+# Outer edge of the outermost track of a band.
+proc ::felqo::leaf::hbt::band_edge {band} {
+    variable geometry
+    set last [expr {[dict get $geometry slots] - 1}]
+    return [expr {[track_y $band $last] + $band * [dict get $geometry track_width] / 2}]
+}
+
+proc ::felqo::leaf::hbt::draw {structure inputs} {
+    variable geometry
+    set core_gds [dict get $inputs core]
+    gds readonly true
+    gds read $core_gds
+    if {[lsearch -exact [cellname list allcells] [dict get $geometry core_cell]] < 0} {
+        error "$core_gds holds no cell [dict get $geometry core_cell]"
+    }
+
+    new_cell hbt_unit
+    place [dict get $geometry core_cell] core 0 0
+
+    lassign [box] x1 y1 x2 y2
+    set half [expr {[dict get $geometry track_width] / 2}]
+    set jog [expr {[dict get $geometry jog_width] / 2}]
+
+    # tracks
+    foreach band {1 -1} {
+        for {set slot 0} {$slot < [dict get $geometry slots]} {incr slot} {
+            set y [track_y $band $slot]
+            paint_nm metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        }
+    }
+
+    # jogs from the collector, base and emitter to their bands
+    set x [dict get $geometry c_jog_x]
+    paint_nm metal1 [expr {$x - $jog}] [dict get $geometry c_pad_top] [expr {$x + $jog}] [band_edge 1]
+    set x [dict get $geometry b_jog_x]
+    paint_nm metal1 [expr {$x - $jog}] [band_edge -1] [expr {$x + $jog}] [dict get $geometry b_pad_bottom]
+    paint_nm metal1 {*}[dict get $geometry e_strap]
+    set x [dict get $geometry e_jog_x]
+    paint_nm metal1 [expr {$x - $jog}] [lindex [dict get $geometry e_strap] 1] [expr {$x + $jog}] [band_edge 1]
+
+    # substrate ring contacted on both sides and strapped to the tie slot of each band
+    lassign [dict get $geometry tie_strip] sx1 sy1 sx2 sy2
+    set tie_slot [expr {[dict get $geometry slots] - 1}]
+    foreach side {1 -1} {
+        set xa [expr {$side * $sx1}]
+        set xb [expr {$side * $sx2}]
+        set left [expr {min($xa, $xb)}]
+        set right [expr {max($xa, $xb)}]
+        set inset [dict get $geometry tie_inset]
+        paint_nm metal1 $left [band_edge -1] $right [band_edge 1]
+        paint_nm psc [expr {$left + $inset}] [expr {$sy1 + $inset}] [expr {$right - $inset}] [expr {$sy2 - $inset}]
+        foreach band {1 -1} {
+            set y [track_y $band $tie_slot]
+            set x [expr {$side * [dict get $geometry tie_via_x]}]
+            paint_nm via1 [expr {$x - $jog}] [expr {$y - $half}] [expr {$x + $jog}] [expr {$y + $half}]
+        }
+    }
+
+    return [dict create unit hbt_unit dummy hbt_unit]
+}
