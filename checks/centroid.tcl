@@ -37,10 +37,15 @@ proc ::felqo::check::centroid {structure units} {
         dict lappend found [dict get $unit member] [list [dict get $unit x] [dict get $unit y]]
     }
     set problems [list]
+    set per_unit [devices_per_unit [dict get $structure device]]
     dict for {member spec} [dict get $structure members] {
         set count [expr {[dict exists $found $member] ? [llength [dict get $found $member]] : 0}]
-        if {$count != [dict get $spec units]} {
-            lappend problems "member $member has $count units in the layout, [dict get $spec units] in the description"
+        if {$count != [dict get $spec units] * $per_unit} {
+            if {$per_unit == 1} {
+                lappend problems "member $member has $count units in the layout, [dict get $spec units] in the description"
+            } else {
+                lappend problems "member $member has $count devices in the layout, [dict get $spec units] units of $per_unit in the description"
+            }
         }
     }
     if {[llength $problems] > 0} {

@@ -22,6 +22,7 @@ LAYERS = {
     "nsd_block":  (7, 21),
     "psd":        (14, 0),
     "trans":      (26, 0),
+    "thickgateox": (44, 0),
     "nwell":      (31, 0),
     "emwind":     (33, 0),
     "mim":        (36, 0),

@@ -5,6 +5,28 @@
 
 namespace eval ::felqo::check {
     variable home [file dirname [file normalize [info script]]]
+
+    # terminals that gds_units.py reads of each device, and the pairs of
+    # them that the geometry cannot tell apart
+    variable seen {
+        npn13G2      {c b e}
+        sg13_hv_nmos {d g s}
+        sg13_hv_pmos {d g s}
+        cap_cmim     {t b}
+        rppd         {p n}
+    }
+    variable symmetric {
+        sg13_hv_nmos {d s}
+        sg13_hv_pmos {d s}
+        rppd         {p n}
+    }
+
+    # devices found in the GDS for one unit of the description: a MOS unit
+    # is two gate fingers
+    variable per_unit {
+        sg13_hv_nmos 2
+        sg13_hv_pmos 2
+    }
 }
 
 # Python with the klayout module, from PYTHON_EXE.
@@ -65,6 +87,10 @@ proc ::felqo::check::read_units {gds structure} {
 
 # Units from the text that gds_units.py prints; every line must parse.
 proc ::felqo::check::parse_units {name device output} {
+    variable seen
+    if {![dict exists $seen $device]} {
+        error "gds_units: no terminals known for device $device"
+    }
     set lines [split [string trim $output] \n]
     set header [lindex $lines 0]
     if {![regexp {^units (\S+) (\S+) (\d+) dbu (\S+)$} $header -> cell kind count dbu]
@@ -74,12 +100,22 @@ proc ::felqo::check::parse_units {name device output} {
     if {$dbu != 0.001} {
         error "gds_units: database unit $dbu um, the checks work in 1 nm"
     }
+    set pattern {^unit (-?\d+(?:\.\d+)?) (-?\d+(?:\.\d+)?)}
+    foreach terminal [dict get $seen $device] {
+        append pattern " $terminal=(\\S+)"
+    }
+    append pattern {$}
     set units [list]
     foreach line [lrange $lines 1 end] {
-        if {![regexp {^unit (-?\d+(?:\.\d+)?) (-?\d+(?:\.\d+)?) c=(\S+) b=(\S+) e=(\S+)$} $line -> x y c b e]} {
+        set fields [regexp -inline $pattern $line]
+        if {[llength $fields] == 0} {
             error "gds_units: unparsed line '$line'"
         }
-        lappend units [dict create x $x y $y c $c b $b e $e]
+        set unit [dict create x [lindex $fields 1] y [lindex $fields 2]]
+        foreach terminal [dict get $seen $device] value [lrange $fields 3 end] {
+            dict set unit $terminal $value
+        }
+        lappend units $unit
     }
     if {[llength $units] != $count} {
         error "gds_units: announced $count units, printed [llength $units]"
@@ -87,34 +123,68 @@ proc ::felqo::check::parse_units {name device output} {
     return $units
 }
 
-# Give each unit its member, or 'dummy' where every terminal is on the tie
-# net. A unit that fits no member, or members that cannot be told apart by
-# their nets, is an error that names the place.
+# Nets of a unit or member as the recogniser reports them: the seen
+# terminals in order, each symmetric pair sorted.
+proc ::felqo::check::key {device nets} {
+    variable seen
+    variable symmetric
+    set key [lmap terminal [dict get $seen $device] {dict get $nets $terminal}]
+    if {[dict exists $symmetric $device]} {
+        set positions [lmap terminal [dict get $symmetric $device] {lsearch -exact [dict get $seen $device] $terminal}]
+        set sorted [lsort [lmap position $positions {lindex $key $position}]]
+        foreach position $positions value $sorted {
+            lset key $position $value
+        }
+    }
+    return $key
+}
+
+proc ::felqo::check::describe {device unit} {
+    variable seen
+    return [join [lmap terminal [dict get $seen $device] {string cat $terminal = [dict get $unit $terminal]}] " "]
+}
+
+# Give each unit its member, or 'dummy' where its nets are those that the
+# leaf gives a dummy. A unit that fits no member, or members that
+# cannot be told apart by their nets, is an error that names the place.
 proc ::felqo::check::assign {structure units} {
     set name [dict get $structure name]
-    set tie [dict get $structure dummies tie]
+    set device [dict get $structure device]
     set keys [dict create]
+    set dummies [list]
+    set leaf [::felqo::leaf::of $structure]
+    set columns [expr {[llength [lindex [dict get $structure pattern] 0]] + 2 * [dict get $structure dummies columns]}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set role [${leaf}::role $structure dummy $column $columns]
+        lappend dummies [key $device [${leaf}::nets $structure $role dummy]]
+    }
     dict for {member spec} [dict get $structure members] {
-        set key [list [dict get $spec c] [dict get $spec b] [dict get $spec e]]
-        if {$key eq [list $tie $tie $tie]} {
-            error "$name: member $member has every terminal on the tie net $tie, like a dummy"
+        set member_key [key $device $spec]
+        if {$member_key in $dummies} {
+            error "$name: member $member has the nets of a dummy ([describe $device $spec])"
         }
-        if {[dict exists $keys $key]} {
-            error "$name: members [dict get $keys $key] and $member have the same nets and cannot be told apart"
+        if {[dict exists $keys $member_key] && [dict get $keys $member_key] ne $member} {
+            error "$name: members [dict get $keys $member_key] and $member have the same nets and cannot be told apart"
         }
-        dict set keys $key $member
+        dict set keys $member_key $member
     }
     set assigned [list]
     foreach unit $units {
-        set key [list [dict get $unit c] [dict get $unit b] [dict get $unit e]]
-        if {$key eq [list $tie $tie $tie]} {
+        set unit_key [key $device $unit]
+        if {$unit_key in $dummies} {
             set member dummy
-        } elseif {[dict exists $keys $key]} {
-            set member [dict get $keys $key]
+        } elseif {[dict exists $keys $unit_key]} {
+            set member [dict get $keys $unit_key]
         } else {
-            error "$name: unit at ([dict get $unit x], [dict get $unit y]) nm has c=[dict get $unit c] b=[dict get $unit b] e=[dict get $unit e], which is no member's and no dummy's"
+            error "$name: unit at ([dict get $unit x], [dict get $unit y]) nm has [describe $device $unit], which is no member's and no dummy's"
         }
         lappend assigned [dict set unit member $member]
     }
     return $assigned
+}
+
+# Devices in the GDS for one unit of the description.
+proc ::felqo::check::devices_per_unit {device} {
+    variable per_unit
+    return [expr {[dict exists $per_unit $device] ? [dict get $per_unit $device] : 1}]
 }
