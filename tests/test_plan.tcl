@@ -41,16 +41,19 @@ proc ::test::centroid {plan members} {
 foreach path [lsort [glob [file join $root structures *.tcl]]] {
     set name [file rootname [file tail $path]]
 
-    case "$name plan places every unit once on the pitch" {
+    case "$name plan places every unit once on its column and row" {
         set structure [load $path]
         set plan [::felqo::plan $structure]
+        set cells [[dict get $plan leaf]::cells $structure]
         lassign [dict get $plan pitch] px py
-        set places [lsort -unique [lmap unit [dict get $plan units] {list [dict get $unit x] [dict get $unit y]}]]
+        set places [lsort -unique [lmap unit [dict get $plan units] {list [dict get $unit column] [dict get $unit row]}]]
         expect {[llength $places] == [dict get $plan rows] * [dict get $plan columns]} "units overlap"
-        set first [lindex [dict get $plan units] 0]
+        expect {[llength $places] == [llength [dict get $plan units]]} "a place holds two units"
         foreach unit [dict get $plan units] {
-            expect {([dict get $unit x] - [dict get $first x]) % $px == 0} "off the x pitch"
-            expect {([dict get $unit y] - [dict get $first y]) % $py == 0} "off the y pitch"
+            lassign [dict get $cells [dict get $unit role] box] x1 y1
+            expect {[dict get $unit x] + $x1 == [lindex [dict get $plan edges] [dict get $unit column]]} \
+                "[dict get $unit instance] off its column edge"
+            expect {[dict get $unit y] + $y1 == [dict get $unit row] * $py} "[dict get $unit instance] off its row"
         }
         set members [lmap unit [dict get $plan units] {dict get $unit member}]
         dict for {member spec} [dict get $structure members] {
@@ -92,17 +95,23 @@ foreach path [lsort [glob [file join $root structures *.tcl]]] {
         expect {[llength $devices] == [llength [dict get $plan units]]} "[llength $devices] device lines"
         expect {[lsearch -regexp $lines {(?i)\mm\s*=}] < 0} "m= found"
         expect {[lsearch -exact $lines ".subckt $name [join [dict get $structure nets] { }]"] >= 0} "port line"
+        set terminals [dict get $::felqo::devices [dict get $structure device] terminals]
         dict for {member spec} [dict get $structure members] {
             set own [lsearch -all -inline -regexp $devices "^X${member}_\\d+ "]
             expect {[llength $own] == [dict get $spec units]} "$member has [llength $own] lines"
             foreach line $own {
-                expect {[lrange $line 1 3] eq [list [dict get $spec c] [dict get $spec b] [dict get $spec e]]} \
+                expect {[lrange $line 1 [llength $terminals]] eq [lmap terminal $terminals {dict get $spec $terminal}]} \
                     "$member nets in '$line'"
             }
         }
+
+        # a dummy holds only the tie net and nets that every member shares on the same terminal
         set tie [dict get $structure dummies tie]
         foreach line [lsearch -all -inline -regexp $devices {^XD\d+ }] {
-            expect {[lrange $line 1 4] eq [list $tie $tie $tie $tie]} "dummy not tied: $line"
+            foreach terminal $terminals net [lrange $line 1 [llength $terminals]] {
+                set shared [lsort -unique [lmap {member spec} [dict get $structure members] {dict get $spec $terminal}]]
+                expect {$net eq $tie || $shared eq [list $net]} "dummy $terminal on $net: $line"
+            }
         }
     }
 }
