@@ -23,7 +23,7 @@ CHECK_TOOLS := $(wildcard checks/*.tcl checks/*.py)
 STEP       := lib/step.sh
 LOG        := $(BUILD)/log
 
-.PHONY: all study test unit checks centroids rings latchup signoff budget clean
+.PHONY: all study test unit checks centroids rings latchup widemetal signoff budget clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(SPICE)
@@ -82,13 +82,15 @@ study: $(BUILD)/study/quad_gradient/figures
 CENTROIDS   := $(STRUCTURES:%=$(BUILD)/checks/%.centroid)
 RINGS       := $(STRUCTURES:%=$(BUILD)/checks/%.guard_ring)
 LATCHUP     := $(STRUCTURES:%=$(BUILD)/checks/%.lu_b)
+WIDE_METAL  := $(STRUCTURES:%=$(BUILD)/checks/%.wide_metal)
 
-checks: centroids rings latchup
-	@cat $(CENTROIDS) $(RINGS) $(LATCHUP)
+checks: centroids rings latchup widemetal
+	@cat $(CENTROIDS) $(RINGS) $(LATCHUP) $(WIDE_METAL)
 
 centroids: $(CENTROIDS)
 rings: $(RINGS)
 latchup: $(LATCHUP)
+widemetal: $(WIDE_METAL)
 
 $(BUILD)/checks/%.centroid: $(BUILD)/gds/%.gds $(STRUCTURES_DIR)/%.tcl $(CHECK_TOOLS) $(LIBRARY)
 	@$(STEP) $* centroid $@ $(LOG)/$*.centroid.log -- \
@@ -101,6 +103,10 @@ $(BUILD)/checks/%.guard_ring: $(BUILD)/gds/%.gds $(STRUCTURES_DIR)/%.tcl $(CHECK
 $(BUILD)/checks/%.lu_b: $(BUILD)/gds/%.gds $(CHECK_TOOLS)
 	@$(STEP) $* lu_b $@ $(LOG)/$*.lu_b.log -- \
 	    $(PYTHON_EXE) checks/lu_b.py gds=$< cell=$* report=$@
+
+$(BUILD)/checks/%.wide_metal: $(BUILD)/gds/%.gds $(CHECK_TOOLS)
+	@$(STEP) $* wide_metal $@ $(LOG)/$*.wide_metal.log -- \
+	    $(PYTHON_EXE) checks/wide_metal.py gds=$< cell=$* report=$@
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

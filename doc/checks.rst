@@ -5,8 +5,9 @@ Own layout checks of Felqo
 1 Design
 ========
 
-Three layout checks are the project's own, because ``signoff`` does not make
-them: the centroid check, the guard-ring check and the latch-up rule LU.b.
+Four layout checks are the project's own, because ``signoff`` does not make
+them: the centroid check, the guard-ring check, the latch-up rule LU.b and
+the wide-metal spacing check.
 Each reads the built GDS and judges geometry, never the pattern that the
 description asks for, so a tiler bug is caught as a layout fault. They run
 on every tiling of ``structures/`` in ``make checks``, which ``make test``
@@ -35,6 +36,8 @@ says of the nets. The files are listed in the following table.
      - guard-ring check
    * - ``checks/lu_b.py``
      - LU.b rule
+   * - ``checks/wide_metal.py``
+     - wide-metal spacing
 
 Exit status 0 is a pass and 1 a failure of the rule. Status 2 means that
 the input could not be judged (a missing or garbled GDS or description, a
@@ -90,7 +93,86 @@ which is exact along the axes and at most 1.5 nm short elsewhere, and any
 N+ left outside fails. The kit's own LU.b judges only the N+ of FETs and
 asks only that an area touch the grown tie.
 
-5 Results on the tilings
+5 Wide-metal spacing
+====================
+
+Every Metal1 to Metal5 and TopMetal2 shape must keep a minimum space to the
+part of a line that is wider than a given width, where the facing edges run
+parallel over more than a given length. The limits are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layers
+     - Space (um)
+     - Line wider than (um)
+     - Parallel run above (um)
+   * - Metal1
+     - 0.22
+     - 0.3
+     - 0
+   * - Metal2 to Metal5
+     - 0.24
+     - 0.39
+     - 1
+   * - Metal1 to Metal5
+     - 0.6
+     - 10
+     - 10
+   * - TopMetal2
+     - 5
+     - 5
+     - 50
+
+The wide part of a layer is found by an opening, the merged metal sized
+down by half the width and up again, so a line exactly as wide as the limit
+is not wide. The space is measured with projection metrics from the wide
+part to every shape of the layer, other parts of the same polygon included,
+so a notch is judged as a space. Edges that meet only at a corner face over
+no run and are not judged. The check refuses a database unit that does not
+divide every space, run and half width exactly. The pass line gives the
+number of wide lines found on each layer with metal, so a pass that judged
+nothing can be seen.
+
+The Metal1 rule is stricter than the kit's M1.e, which asks for the space
+only over a run above 1 um. The kit's M1.e and Mn.e also measure with
+KLayout's default shielding, and a wide line's own edge then shields the
+line facing it, so two wide lines at too small a space pass there. The check runs without
+shielding. TopMetal1 carries no wide-line rule here.
+
+The tilings pass as the following table gives, from ``make widemetal`` on
+commit 21cba53 with ``checks/wide_metal.py`` added. No line is wider than
+10 um, and the tilings hold no Metal4, Metal5 or TopMetal2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tiling
+     - Metal1 lines over 0.3 um
+     - Metal2 lines over 0.39 um
+     - Metal3 lines over 0.39 um
+   * - ``hbt_pair``
+     - 37
+     - 14
+     - 6
+   * - ``hbt_quad``
+     - 49
+     - 18
+     - 8
+   * - ``hbt_mirror``
+     - 55
+     - 20
+     - 4
+
+The check is run on one cell as follows, and ``make widemetal`` runs it on
+every tiling.
+
+.. code-block:: sh
+
+   $PYTHON_EXE checks/wide_metal.py gds=build/gds/hbt_quad.gds cell=hbt_quad
+
+6 Results on the tilings
 ========================
 
 The results below are from ``make checks`` on commit d804959
@@ -117,14 +199,16 @@ clone of that commit.
      - closed ptap loop, tied to vss
      - 18 N+ areas, 19 ties
 
-6 Planted cases
+7 Planted cases
 ===============
 
 The planted layouts are made at test time from the built tilings by
-``tests/cases/edit_layout.py``, and the LU.b layouts by
-``tests/cases/lu_b_layout.py``. No GDS is committed. The cases just past
-each limit are listed in the following table, with the tests in
-``tests/test_checks.tcl`` and ``tests/test_lu_b.tcl``.
+``tests/cases/edit_layout.py``, the LU.b layouts by
+``tests/cases/lu_b_layout.py`` and the wide-metal layouts by
+``tests/cases/wide_metal_layout.py``. No GDS is committed. The cases just
+past each limit are listed in the following table, with the tests in
+``tests/test_checks.tcl``, ``tests/test_lu_b.tcl`` and
+``tests/test_wide_metal.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -174,12 +258,34 @@ each limit are listed in the following table, with the tests in
    * - N+ at 5 um and 20.1 um, in both orders
      - fails, naming only the far area
      - as expected
+   * - a line 5 nm wider than the limit width, with a neighbour at exactly the space and 5 nm closer (Metal1, Metal2, Metal3 at 0.6 um, TopMetal2)
+     - pass, fail naming layer, space and place
+     - as expected
+   * - the neighbour 5 nm closer to a line exactly as wide as the limit, and over a run of exactly the limit (rules with a run)
+     - pass, pass
+     - as expected
+   * - Metal4 and Metal5 at 0.235 um, Metal1 and Metal5 at 0.595 um to a line over 10 um
+     - fail
+     - as expected
+   * - Metal1 at 0.215 um over a run of 5 nm, and corner to corner
+     - fail, pass
+     - as expected
+   * - a notch of 0.235 um and of 0.24 um in one Metal2 polygon
+     - fail, pass
+     - as expected
+   * - two wide Metal2 lines 0.235 um apart
+     - fails, naming one place
+     - as expected
+   * - Metal2 neighbours at 0.235 um and 0.23 um, in both orders
+     - fails, naming both
+     - as expected
 
 Each check also stops with status 2 on a missing GDS, a garbled GDS, a
-missing cell and a missing or garbled description, and the test runner
-lists no miss for these files.
+missing cell and a missing or garbled description. The wide-metal check
+also stops on a 10 nm database unit, which does not divide its half widths.
+The test runner lists no miss for these files.
 
-7 Faults
+8 Faults
 ========
 
 Two faults of the specification are ``[[fault]]`` entries of
@@ -200,7 +306,7 @@ as the following table gives for the run of ``.ci/run`` on commit d804959.
      - the north straight segment of every ring is not placed
      - ``make rings`` exits with 2 and prints "no closed ptap loop"
 
-8 Gradient bench
+9 Gradient bench
 ================
 
 The bench ``benches/matching/quad_gradient.sp`` puts a linear Vbe gradient
@@ -245,12 +351,11 @@ and the residue comes from the four units' slightly different Vbe. The test
 ``tests/test_gradient.tcl`` holds the line within 2% of its hand figure and
 the quad below 1% of the line.
 
-9 Not checked
-=============
+10 Not checked
+==============
 
 The checks below are not made yet or not made here.
 
-- Wide-metal spacing is not built (``felqo:check:wide_metal``).
 - Unit recognition exists for npn13G2 only. A description of another device
   stops the centroid check with a message until its leaf cell lands.
 - The guard-ring check asks for one contact in the loop, not for a contact

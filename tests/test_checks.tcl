@@ -173,7 +173,8 @@ foreach {check label} {centroid.tcl centroid guard_ring.tcl {guard ring}} {
 foreach path [lsort [glob [file join $structures *.tcl]]] {
     set name [file rootname [file tail $path]]
     case "guard ring passes the built $name" {
-        expect_status [run_check guard_ring.tcl [gds $name] $path] 0 [list "$name 1: PASS closed ptap loop"]
+        set type [dict get [load $path] guard type]
+        expect_status [run_check guard_ring.tcl [gds $name] $path] 0 [list "$name 1: PASS closed $type loop"]
     }
 }
 
