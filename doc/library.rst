@@ -100,10 +100,45 @@ The tiler places the pattern inside a ring of dummy units, one unit pitch
 apart. Each row's tracks run on beyond the array to a bank of Metal3 exits,
 one a net at 0.8 um pitch, which cross the guard ring so that every port can
 be reached from the north and the south edges. Each port is labelled on its
-exit at the north edge. The guard ring is a ptap ring 0.8 um wide, 0.6 um
+exit at the north edge. The guard ring is a tap ring 0.8 um wide, 0.6 um
 outside the array and exits, built from four corner segments and one
 straight segment a side. The ring net reaches its own exit through stacked
 Via1 and Via2 where the exit crosses the ring.
+
+The tiler, the netlist writer and the own checks never name a device. They
+ask the leaf of the structure's device (``lib/leaf_KIND.tcl``, namespace
+``::felqo::leaf::KIND``) the questions in the following table, so a new leaf
+is added without touching them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Question
+     - Answer
+   * - ``accept``
+     - refusals of the leaf's own (unit size, ring type, dummy counts, shared nets)
+   * - ``cells``
+     - the box of each cell role and the x places where it carries a Metal1 column through a track band
+   * - ``bands``
+     - first track, pitch, width and slot count of the upper and lower Metal2 bands, and the Via1 width
+   * - ``terminal_band``
+     - the band that each terminal reaches
+   * - ``role``
+     - the cell role at a grid place (unit, dummy, or a leaf's own, such as an end dummy)
+   * - ``nets``
+     - the net of every terminal of a unit or a dummy
+   * - ``line``
+     - the LVS device line of one placed unit
+   * - ``ring``
+     - the Magic tap type of the guard segments, and the well (with its margin) that an ntap ring needs
+   * - ``draw``
+     - draws the Magic cell of every role
+
+Column widths come from the cells of the top row, so a leaf may have end
+cells narrower than its unit, and every role must span the same rows. Every
+cell draws all tracks of both bands across its full width, so abutted cells
+join them, and the tiler adds only a Via1 from a column to the slot of its
+net. The outermost slot of each band carries the tie net.
 
 5 Tilings
 =========

@@ -15,8 +15,17 @@ namespace eval ::felqo::leaf {
 
     # guard ring segments
     variable guard {
-        width  800
-        gap    600
+        width          800
+        gap            600
+        contact_inset  180
+    }
+
+    # plain diffusion under each tap contact type
+    variable tap_diffusion {
+        psc    psd
+        nsc    nsd
+        hvpsc  hvpsd
+        hvnsc  hvnsd
     }
 
     # Metal3 exits
@@ -90,15 +99,34 @@ proc ::felqo::leaf::draw_guard_corner {tap} {
 
 proc ::felqo::leaf::draw_guard_straight {tap direction length} {
     variable guard
+    variable tap_diffusion
     set name guard_${tap}_${direction}$length
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         return $name
     }
     new_cell $name
     set w [dict get $guard width]
+    set inset [dict get $guard contact_inset]
+    if {![dict exists $tap_diffusion $tap]} {
+        error "no plain diffusion known for the tap contact '$tap'"
+    }
+
+    # Magic cuts each cell's contacts on the cell's own grid, so a cut at
+    # the end of a straight segment could fall closer than Cnt.b to the
+    # corner's last cut. The contacts therefore stop short of both ends,
+    # while diffusion and Metal1 run on to the corners.
+    set diffusion [dict get $tap_diffusion $tap]
     switch -- $direction {
-        h { paint_nm $tap 0 0 $length $w }
-        v { paint_nm $tap 0 0 $w $length }
+        h {
+            paint_nm $diffusion 0 0 $length $w
+            paint_nm metal1 0 0 $length $w
+            paint_nm $tap $inset 0 [expr {$length - $inset}] $w
+        }
+        v {
+            paint_nm $diffusion 0 0 $w $length
+            paint_nm metal1 0 0 $w $length
+            paint_nm $tap 0 $inset $w [expr {$length - $inset}]
+        }
         default { error "guard segment direction '$direction' is neither h nor v" }
     }
     return $name
