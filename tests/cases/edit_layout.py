@@ -5,8 +5,9 @@
 #
 # $PYTHON_EXE tests/cases/edit_layout.py edit=EDIT gds=IN out=OUT cell=NAME ...
 #   move     x=NM y=NM dx=NM dy=NM   move the unit placed at (x, y); its Metal2
-#                                    tracks are kept in place as well, so that
+#            [unit=CELL]             tracks are kept in place as well, so that
 #                                    the row stays wired through the gap
+#                                    (unit cell: hbt_unit unless named)
 #   drop     side=n|s|e|w            delete the straight ring segment of a side
 #   untie                            delete the vias that tie the ring to its exit
 #   uncontact                        delete every contact of the ring's tap
@@ -52,7 +53,7 @@ if edit == "move":
     at = pya.Point(int(options["x"]), int(options["y"]))
     moved = 0
     for instance in cell.each_inst():
-        if instance.cell.name == "hbt_unit" and instance.trans.disp == pya.Vector(at.x, at.y):
+        if instance.cell.name == options.get("unit", "hbt_unit") and instance.trans.disp == pya.Vector(at.x, at.y):
             tracks = pya.Region(instance.cell.begin_shapes_rec(layout.layer(10, 0)))
             cell.shapes(layout.layer(10, 0)).insert(tracks.transformed(instance.trans))
             instance.transform(pya.Trans(int(options["dx"]), int(options["dy"])))
