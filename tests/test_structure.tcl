@@ -97,3 +97,39 @@ case "a description cannot run commands" {
     refused {load $path} {FELQO FILE} {"invalid command name"}
     expect {![file exists build/test_exec_ran]} "exec ran"
 }
+
+# leaf refusals, one defect a case, made from the committed structures
+proc ::test::structure_body {name} {
+    variable root
+    set file [open [file join $root structures $name.tcl] r]
+    regexp "structure $name \\{(.*)\\}" [read $file] -> body
+    close $file
+    return $body
+}
+
+foreach {structure case key change fragment} {
+    mos_nmirror finger_small   unit    {dict set body unit w 0.58}                    "a finger must be at least"
+    mos_nmirror finger_grid    unit    {dict set body unit w 4.01}                    "a finger must be at least"
+    mos_nmirror gate_short     unit    {dict set body unit l 0.44}                    "gate length"
+    mos_pmirror gate_short     unit    {dict set body unit l 0.39}                    "gate length"
+    mos_nmirror ring_type      guard   {dict set body guard type ntap}                "needs a ptap ring"
+    mos_pmirror ring_type      guard   {dict set body guard type ptap}                "needs a ntap ring"
+    mos_nmirror other_source   members {dict set body members MB s g}                 "source g differs from vss"
+    mos_nmirror other_body     members {dict set body members MC b g}                 "body g is not the ring net vss"
+    mos_nmirror dummy_rows     dummies {dict set body dummies rows 1}                 "no dummy rows"
+    mos_pmirror dummy_columns  dummies {dict set body dummies columns 2}              "one dummy finger a side"
+    rppd_pair   bar_narrow     unit    {dict set body unit w 0.45}                    "at least 0.5 um"
+    rppd_pair   bar_grid       unit    {dict set body unit l 4.005}                   "multiple of 0.01 um"
+    rppd_pair   dummy_columns  dummies {dict set body dummies columns 0}              "one dummy bar at each end"
+    rppd_pair   ring_type      guard   {dict set body guard type ntap}                "needs a ptap ring"
+    mim_array   plate_grid     unit    {dict set body unit w 5.005}                   "multiple of 0.01 um"
+    mim_array   dummies        dummies {dict set body dummies columns 1}              "takes no dummies"
+    mim_array   ring_type      guard   {dict set body guard type ntap}                "needs a ptap ring"
+} {
+    case "$structure with $case is refused" {
+        set body [structure_body $structure]
+        eval $change
+        refused {::felqo::validate $structure $body} [list FELQO DESCRIPTION $structure $key] \
+            [list "structure $structure" "key $key" $fragment]
+    }
+}
