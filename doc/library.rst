@@ -12,13 +12,16 @@ as the LVS netlist, one device line a unit. LVS therefore compares unit
 against unit, and a dummy is an ordinary unit with its terminals on the tie
 net.
 
-The first leaf cell is ``hbt_unit``. Its core is the kit's own npn13G2
-(Nx = 1), produced at build time by the kit's KLayout PCell (library
-SG13_dev) into ``build/kit/npn13g2_core.gds`` and read into Magic with
-``gds readonly true``, so the emitter stack is exactly the kit's. Everything
-around the core is drawn by ``lib/leaf.tcl`` on the 5 nm grid. The core
-script refuses a PCell whose emitter window or outline differs from the one
-that ``hbt_unit`` is drawn against.
+Four leaves are drawn: ``hbt_unit`` (npn13G2), ``mos_row`` (sg13_hv_nmos
+and sg13_hv_pmos), ``mim_unit`` (cap_cmim) and ``rppd_unit`` (rppd). The
+core of ``hbt_unit`` is the kit's own npn13G2 (Nx = 1), produced at build
+time by the kit's KLayout PCell (library SG13_dev) into
+``build/kit/npn13g2_core.gds`` and read into Magic with ``gds readonly
+true``, so the emitter stack is exactly the kit's. The core script refuses a
+PCell whose emitter window or outline differs from the one that
+``hbt_unit`` is drawn against. Everything else, the MOS, MIM and rppd
+devices included, is painted by the leaf files ``lib/leaf_*.tcl`` with
+Magic's own device types on the 5 nm grid.
 
 2 Structure description
 =======================
@@ -55,12 +58,16 @@ is refused, with a message that names the structure and the key, when a key
 is missing or unknown, the device or a terminal is unknown, a net is not in
 ``nets`` or is used by nothing, a member's placements in the pattern differ
 from its ``units``, the pattern rows differ in length, a group names an
-unknown member, or a single group is given. An npn13G2 structure must have
-a ptap ring and must tie its dummies to the ring net, because every unit
-straps its substrate ring to the tie track (Section 3).
+unknown member, or a single group is given. Each leaf adds refusals of its
+own, listed with the leaf in Section 3. An npn13G2 structure must have a
+ptap ring and must tie its dummies to the ring net, because every unit
+straps its substrate ring to the tie track.
 
-3 Leaf cell hbt_unit
-====================
+3 Leaf cells
+============
+
+3.1 hbt_unit
+------------
 
 The unit box is the core outline grown by 0.2 um on all four sides. The
 figures below are measured from the emitter centre.
@@ -92,6 +99,124 @@ therefore hold three signal nets in each band, and a description that needs
 more is refused (key ``pattern``). The first tracks lie 0.24 um from the
 kit's 1.85 um wide emitter Metal2, which is the kit's wide-line spacing
 (M2.e).
+
+3.2 mos_row
+-----------
+
+A MOS unit is one device of total width w, drawn as two fingers of w/2 with
+the drain diffusion between them and a source column on each side (S G D G
+S). Units abut left and right and share the source column on their common
+edge, so every member of a row must have the same source net, and its body
+must be the ring net. Each end of the row holds one dummy finger, half a
+unit wide, with its gate and outer diffusion on the tie net. The two gates
+of a unit are joined by poly below the diffusion and contacted under the
+drain. The figures below are for the unit of both mirrors (w = 4.0 um,
+l = 1.0 um), measured from the middle of the diffusion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - fingers
+     - 2 by 2.00 um, l = 1.00 um, order S G D G S
+   * - diffusion between gates
+     - 0.38 um (one column of 0.16 um contacts, 0.11 um to each gate)
+   * - unit pitch, dummy width
+     - 2.76 um, 1.38 um
+   * - row pitch
+     - 6.00 um (w/2 + 4.0 um; 0.6 um more with a third lower slot)
+   * - gate strap
+     - 0.30 um poly, 0.15 um below the diffusion, one contact under the drain
+   * - Metal1 columns
+     - 0.30 um; drain up and gate down at the unit centre, sources at ±1.38 um
+   * - Metal2 tracks
+     - four above the diffusion (drain and source nets), two below (gate nets), 0.30 um at 0.60 um pitch
+
+Magic's thick-oxide types (hvnfet, hvpfet and their diffusions and
+contacts) are used throughout, and Magic writes ThickGateOx 0.27 um around
+every Activ. The guard ring uses the thick-oxide tap types as well (hvpsc
+for the NMOS ptap ring, hvnsc for the PMOS ntap ring), because a thin-oxide
+ring fails TGO.b against the oxide around the outer dummy. The PMOS ring
+lies in an NWell that overlaps it by 0.62 um (NW.e1). The device line of a
+unit is ``sg13_hv_nmos w=4u l=1u ng=2`` (a dummy ``w=2u ng=1``), and Magic's
+two extracted fingers are merged by LVS. The leaf refuses a finger under
+0.3 um or off the 10 nm grid, a gate shorter than 0.45 um (NMOS, Gat.a3) or
+0.4 um (PMOS, Gat.a4), a ring of the other type, a second source net, a body
+that is not the ring net, and a dummy count other than one finger a side.
+
+3.3 mim_unit
+------------
+
+A MIM unit is one cap_cmim square with its Metal5 bottom plate and a Vmim
+field under a TopMetal1 top plate. Each plate is taken down to a Metal1
+column by a via stack beside the plate, the top plate through TopVia1 and a
+Metal5 island, so that the tiler's Via1 on a Metal2 track reaches it. Units
+abut on four sides, and no dummy is drawn. The figures below are for the
+unit of ``mim_array`` (w = l = 5 um), measured from the MIM centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - MIM, Metal5 bottom plate
+     - 5.00 by 5.00 um, 6.20 by 6.20 um (0.60 um enclosure)
+   * - Vmim field under TopMetal1
+     - 4.80 by 5.00 um, 12 cuts of 0.42 um
+   * - Metal2 tracks
+     - three a band, 0.20 um at 0.41 um pitch
+   * - Metal1 columns
+     - 0.31 um; top plate at x = 0 (upper band), bottom plate at x = 0.60 um (lower band)
+   * - unit pitch
+     - 6.44 by 9.47 um (61.0 um²)
+   * - space to the next unit
+     - MIM 1.44 um (x) and 4.47 um (y), Metal5 0.24 um, TopMetal1 1.64 um
+
+The x pitch is set by the Metal5 plate space (M5.e, 0.24 um beside a plate
+wider than 0.39 um) and the TopMetal1 space (TM1.b, 1.64 um). The kit
+model's 1.5 fF/um² and 40 aF/um give about 38 fF a unit by hand. The leaf
+refuses a side off the 10 nm grid, a top plate narrower than TM1.a allows,
+a Metal5 plate that would need slits, a MIM above 5625 um² (MIM.g), any
+dummy, and a ring other than ptap.
+
+3.4 rppd_unit
+-------------
+
+An rppd unit is one vertical bar of unsalicided p+ poly with a contacted
+head at each end. The upper head reaches the upper band (terminal p) and
+the lower head the lower band (terminal n). Units abut left and right, and
+each end of a row holds one dummy bar with both heads on the tie net. The
+figures below are for the unit of ``rppd_pair`` (w = 1.0 um, l = 4.0 um),
+measured from the centre of the body.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - body (rppd, PolyRes)
+     - 1.00 by 4.00 um
+   * - heads (GatPoly)
+     - 1.00 by 0.43 um, three 0.16 um contacts in a row 0.20 um from the body end (Rppd.c)
+   * - SalBlock, pSD and EXTBlock
+     - 1.40 by 4.00 um; 1.40 by 5.22 um
+   * - Metal2 tracks
+     - three a band, 0.30 um at 0.60 um pitch
+   * - unit box
+     - 1.40 by 7.60 um (x pitch w + 0.40 um)
+
+Magic's GDS output of the kit technology writes no EXTBlock (111/0) for an
+rppd body, and the kit deck does not notice its absence, because its Rppd.c
+and Rppd.d rules start from EXTBlock. The leaf therefore sets Magic's mask
+hints for EXTBlock and pSD on the unit cell, over the full unit width and
+0.18 um beyond the poly at each end, so that the blocks of abutted bars
+merge (EXTB.b). The test ``rppd_pair EXTBlock covers every rppd bar by 0.18
+um`` reads the built GDS. The head contacts come out as square Cont, never
+ContBar. The device line is ``rppd w=1u l=4u`` with the ring net as the
+bulk terminal, and Magic extracts the same w and l. The leaf refuses a w or
+l under 0.5 um (Rppd.a, Rppd.e) or off the 10 nm grid, any dummy count but
+one bar a side, and a ring other than ptap.
 
 4 Tiler
 =======
@@ -144,10 +269,13 @@ net. The outermost slot of each band carries the tie net.
 =========
 
 The tilings built so far are listed in the following table. Area is the
-figure ``CELL.area_um2`` of the whole ``signoff run signoff/qosc.toml`` that
-``make budget`` made on commit 720254f on 2026-12-24 (``doc/run_budget.rst``).
-The hand figure is the plan's ring outline plus the 30 nm by which pSD
-overlaps the ring's Activ on every side.
+figure ``CELL.area_um2`` of the whole ``signoff run signoff/qosc.toml``:
+for the HBT tilings the run that ``make budget`` made on commit 720254f,
+for the others the run on commit 0502e4d (their first in the configuration;
+the HBT figures did not change in it). The hand figure is the plan's ring
+outline grown by the layer that reaches farthest beyond the ring: pSD by
+0.03 um around a thin-oxide ptap ring, ThickGateOx by 0.27 um around the
+NMOS row, and NWell by 0.62 um around the PMOS row.
 
 .. list-table::
    :header-rows: 1
@@ -176,13 +304,47 @@ overlaps the ring's Activ on every side.
      - 49.16 by 25.39
      - 1248.2
      - 1248.17
+   * - ``mos_nmirror``
+     - MC MB MC MA MC MB MC (1:2:4, groups MA, MB and MC)
+     - 7 units and 2 dummy fingers
+     - 29.12 by 9.34
+     - 271.98
+     - 271.98
+   * - ``mos_pmirror``
+     - MC MA MB MC (1:1:2, groups MA, MB and MC)
+     - 4 units and 2 dummy fingers
+     - 21.54 by 10.04
+     - 216.26
+     - 216.26
+   * - ``mim_array``
+     - CA CB / CB CA (groups CA and CB)
+     - 2 by 2, no dummies
+     - 18.64 by 21.80
+     - 406.35
+     - 406.35
+   * - ``rppd_pair``
+     - RA RB RB RA (groups RA and RB)
+     - 4 units and 2 dummy bars
+     - 15.76 by 10.46
+     - 164.85
+     - 164.85
 
-All three pass the kit's KLayout DRC deck (density and antenna rules aside,
-as ``signoff`` runs them only on finished tiles), LVS and extraction in the
-same run. The extracted ``hbt_mirror`` gives an X-to-Z DC transfer of
+Every tiling passes the kit's KLayout DRC deck (density and antenna rules
+aside, as ``signoff`` runs them only on finished tiles), LVS and extraction
+in the same run, and the own centroid, guard-ring, LU.b and wide-metal
+checks (``make checks``, ``doc/checks.rst``).
+
+The extracted ``mim_array`` couples its two members by 11.5 fF (ca to cb),
+against 8.8 fF of ca to vss wiring and, by hand, about 77 fF of MIM a member
+(extracted netlist of the run on 0502e4d). The ca and cb tracks run side by
+side, 0.21 um apart, in both bands of both rows. An array whose members
+carry different signals needs a tie track between them or a wider track
+pitch, which the tiler does not draw yet.
+
+The extracted ``hbt_mirror`` gives an X-to-Z DC transfer of
 0.99747 at tt, 0.99372 at slow_hot and 0.99926 at fast_cold (bench
 ``mirror``, row ``mirror_alpha_dc``; per corner from ``signoff sim
-signoff/qosc.toml mirror`` on the same commit). The loss is the two base currents that
+signoff/qosc.toml mirror`` on commit 720254f). The loss is the two base currents that
 X supplies, 1/(1 + 2/beta). The study deck ``benches/study/npn_beta.sp``
 (``make study``) gives beta = 799 for one kit npn13G2 at 75 uA and 27 °C,
 so the hand figure is 0.99750 against 0.99747 extracted.

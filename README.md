@@ -1,8 +1,8 @@
 # Felqo
 
 Felqo is a Tcl library of hand-drawn leaf cells that Magic tiles into matched
-structures on IHP SG13G2: HBT pairs, quads and mirrors now, HV MOS mirror rows,
-MIM and rppd units to come. Each structure is described once in Tcl
+structures on IHP SG13G2: HBT pairs, quads and mirrors, HV NMOS and PMOS
+mirror rows, MIM arrays and matched rppd pairs. Each structure is described once in Tcl
 (`structures/`), and that one description gives its GDS, its `.mag` view and
 its LVS netlist, so the matching that a translinear loop depends on survives
 from schematic to layout. The library is being proved on the translinear CCII
@@ -56,10 +56,10 @@ on this machine, so none is replaced.
 
 | Folder | Contents |
 |---|---|
-| `lib/` | the Tcl package `felqo` (descriptions, plans, leaf cells, tiler, netlist writer), the PCell script and the build steps |
+| `lib/` | the Tcl package `felqo` (descriptions, plans, the leaves `leaf_hbt`, `leaf_mos`, `leaf_mim` and `leaf_rppd`, tiler, netlist writer), the PCell script and the build steps |
 | `structures/` | one description for each matched structure |
 | `benches/` | ngspice decks; `benches/study/` and `benches/matching/` hold decks with ideal bias that no block signs off |
-| `checks/` | own layout checks: centroid, guard ring, LU.b |
+| `checks/` | own layout checks: centroid, guard ring, LU.b, wide-metal spacing |
 | `signoff/` | `qosc.toml`, the locked `qosc.limits.toml`, and `pending` |
 | `tests/` | `run.tcl`, the test files, `cases/` (inputs written here), `faults/` (planted patches) and `misses` |
 | `doc/` | the library datasheet, own checks, design review table, bench rules and run budget |
