@@ -1,6 +1,6 @@
-=========================
+==========================
 Own layout checks of Felqo
-=========================
+==========================
 
 1 Design
 ========
@@ -47,17 +47,44 @@ and it stops the build as a failure does.
 2 Centroid check
 ================
 
-A unit of an npn13G2 structure is found by its emitter window (EmWind)
-inside a TRANS marker, and its position is the window's centre. Its
-emitter is the Metal1 over the window, its collector the Metal1 over the
-contacts on collector Activ, and its base the Metal1 over the contacts on
-the nSD-blocked base. Each terminal is traced through the vias to the port
-labels. A unit whose three terminals reach the labels of one member's nets
-belongs to that member, and a unit with all three on the tie net is a dummy.
-A unit that fits neither, or a member whose unit count in the layout
-differs from its ``units``, fails the check.
+``checks/gds_units.py`` finds the unit devices of a cell in its GDS, each
+with a position and the port labels that its terminals reach through the
+vias. It recognises each device as the following table gives.
 
-The centroid of a group is the mean position of all units of its members.
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - One device is
+     - Position
+     - Terminals read
+   * - npn13G2
+     - an emitter window (EmWind) inside a TRANS marker
+     - window centre
+     - emitter over the window, collector over the contacts on collector Activ, base over the contacts on the nSD-blocked base
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - a gate finger (GatPoly over Activ)
+     - finger centre
+     - the contacts of the diffusion on each side (as d and s, sorted), and the contacts of its poly off Activ (g)
+   * - cap_cmim
+     - a MIM shape
+     - MIM centre
+     - TopMetal1 (t) and Metal5 (b) at the centre
+   * - rppd
+     - a resistor body (PolyRes)
+     - body centre
+     - the contacts of the bar's two heads (as p and n, sorted)
+
+A finger's drain and source, and a bar's two ends, cannot be told apart by
+geometry, so both the units and the members are compared with those two
+nets sorted. A MOS unit is two fingers, so a MOS member must show twice its
+``units`` in fingers. A device whose nets are those of a member belongs to
+that member, and one whose nets are those that the leaf gives a dummy (all
+on the tie net, or for a MOS end finger the tie net and the shared source)
+is a dummy. A device that fits neither, or a member whose device count in
+the layout differs from its ``units``, fails the check.
+
+The centroid of a group is the mean position of all devices of its members.
 The greatest distance between two group centroids must be under 5 nm (one
 grid step), so a centroid that is one grid step off fails. A description
 without groups (``hbt_pair``) is reported with its unit counts and passes.
@@ -141,9 +168,8 @@ KLayout's default shielding, and a wide line's own edge then shields the
 line facing it, so two wide lines at too small a space pass there. The check runs without
 shielding. TopMetal1 carries no wide-line rule here.
 
-The tilings pass as the following table gives, from ``make widemetal`` on
-commit 21cba53 with ``checks/wide_metal.py`` added. No line is wider than
-10 um, and the tilings hold no Metal4, Metal5 or TopMetal2.
+The tilings pass as the following table gives, from ``make checks`` on
+commit 97b4601. No line is wider than 10 um, and no tiling holds TopMetal2.
 
 .. list-table::
    :header-rows: 1
@@ -152,18 +178,42 @@ commit 21cba53 with ``checks/wide_metal.py`` added. No line is wider than
      - Metal1 lines over 0.3 um
      - Metal2 lines over 0.39 um
      - Metal3 lines over 0.39 um
+     - Metal4 and Metal5 lines over 0.39 um
    * - ``hbt_pair``
      - 37
      - 14
      - 6
+     - none
    * - ``hbt_quad``
      - 49
      - 18
      - 8
+     - none
    * - ``hbt_mirror``
      - 55
      - 20
      - 4
+     - none
+   * - ``mos_nmirror``
+     - 1
+     - 2
+     - 4
+     - none
+   * - ``mos_pmirror``
+     - 1
+     - 2
+     - 4
+     - none
+   * - ``mim_array``
+     - 9
+     - 2
+     - 3
+     - 8 and 8
+   * - ``rppd_pair``
+     - 1
+     - 2
+     - 5
+     - none
 
 The check is run on one cell as follows, and ``make widemetal`` runs it on
 every tiling.
@@ -175,9 +225,8 @@ every tiling.
 6 Results on the tilings
 ========================
 
-The results below are from ``make checks`` on commit d804959
-(``build/checks/``), and the same lines are printed by ``.ci/run`` on a clean
-clone of that commit.
+The results below are from ``make checks`` on commit 97b4601
+(``build/checks/``). The wide-metal results are in Section 5.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +247,22 @@ clone of that commit.
      - groups Q4 and Q5 agree within 0.0 nm
      - closed ptap loop, tied to vss
      - 18 N+ areas, 19 ties
+   * - ``mos_nmirror``
+     - groups MA, MB and MC agree within 0.0 nm; 14 member fingers, 2 dummies
+     - closed ptap loop, tied to vss
+     - 1 N+ area, 1 tie
+   * - ``mos_pmirror``
+     - groups MA,MB and MC agree within 0.0 nm; 8 member fingers, 2 dummies
+     - closed ntap loop, tied to vdd
+     - no N+ outside a well
+   * - ``mim_array``
+     - groups CA and CB agree within 0.0 nm
+     - closed ptap loop, tied to vss
+     - no N+ outside a well
+   * - ``rppd_pair``
+     - groups RA and RB agree within 0.0 nm; 4 member units, 2 dummies
+     - closed ptap loop, tied to vss
+     - no N+ outside a well
 
 7 Planted cases
 ===============
@@ -226,6 +291,12 @@ past each limit are listed in the following table, with the tests in
      - centroid passes
      - passes, 2.5 nm
    * - ``hbt_mirror`` with one Q5 unit moved 10 nm
+     - centroid fails
+     - fails, 5.0 nm
+   * - ``mos_nmirror`` with the MA unit moved 10 nm
+     - centroid fails
+     - fails, 10.0 nm
+   * - ``mos_pmirror``, ``mim_array`` and ``rppd_pair`` with one unit of a two-unit member moved 10 nm
      - centroid fails
      - fails, 5.0 nm
    * - three groups 7 nm apart, worst pair judged first, and judged last
@@ -288,10 +359,10 @@ The test runner lists no miss for these files.
 8 Faults
 ========
 
-Two faults of the specification are ``[[fault]]`` entries of
+Three faults of the specification are ``[[fault]]`` entries of
 ``signoff/qosc.toml``, each a patch in ``tests/faults/`` that ``signoff``
-applies to a copy of the project. Both are caught in every ``signoff run``,
-as the following table gives for the run of ``.ci/run`` on commit d804959.
+applies to a copy of the project. All three are caught in every ``signoff
+run``, as the following table gives for the run on commit 0502e4d.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +376,9 @@ as the following table gives for the run of ``.ci/run`` on commit d804959.
    * - ``delete_guard_segment``
      - the north straight segment of every ring is not placed
      - ``make rings`` exits with 2 and prints "no closed ptap loop"
+   * - ``cut_mim_spacing``
+     - the unit placed as CB_1 of ``mim_array`` is drawn 1.1 um to the left, its MIM 0.34 um from that of CA_1
+     - ``drc:mim_array/MIM.b`` (MIM space 0.60 um)
 
 9 Gradient bench
 ================
@@ -356,8 +430,9 @@ the quad below 1% of the line.
 
 The checks below are not made yet or not made here.
 
-- Unit recognition exists for npn13G2 only. A description of another device
-  stops the centroid check with a message until its leaf cell lands.
+- The kit deck does not notice a missing EXTBlock on an rppd bar. The leaf
+  test ``rppd_pair EXTBlock covers every rppd bar by 0.18 um``
+  (``tests/test_leaves.tcl``) reads it from the built GDS instead.
 - The guard-ring check asks for one contact in the loop, not for a contact
   pitch along it.
 - The line of four in the gradient bench passes no DRC or LVS, because it
