@@ -1,6 +1,6 @@
-=====================
+======================
 Design review findings
-=====================
+======================
 
 1 Architecture review
 =====================
@@ -23,7 +23,7 @@ yet, the row names its entry in ``signoff/pending``.
      - An NPN follower puts VCM_X near 0.78 V, saturating CCII3's sinks and the Q5 devices.
      - blocks every row
      - VCM_X fed from VCM_Y through about 1 kΩ of rppd, decoupled by a MIM array.
-     - Not built yet: the ``op`` bench (``qosc:spec:vce_max_v``) and the block (``felqo:cell:qosc``).
+     - Not built yet: the ``op`` bench (``qosc:spec:vce_max_v``) and the block (``felqo:cell:qosc``). The rppd and MIM leaves that the feed and the decoupling need are built and signed off as ``rppd_pair`` and ``mim_array`` (``doc/library.rst``).
    * - R2
      - CCII3 is linear only to about Vt at Y, so at 100 mV it clips, the frequency falls and the I/Q amplitudes split.
      - blocks amplitude, tuning and supply rows
@@ -48,7 +48,7 @@ yet, the row names its entry in ``signoff/pending``.
      - Q5 of one unit could not be halved cleanly, a dead oscillator read a short start-up, and shared ring rungs hid a deleted segment.
      - degrades the fault gate
      - Q4 and Q5 of two units each, failing numbers from dead runs, start-up against the target amplitude, rings that share no side.
-     - Built: ``hbt_mirror`` holds Q4 and Q5 as two units each, and every tiling closes its own ring from its own four straight segments. The guard-ring check (``make rings``, ``doc/checks.rst``) runs on every tiling, and the tests ``guard ring fails two structures that share a rung`` and ``guard ring fails two structures whose shared rung is deleted`` cover the shared rung. The faults ``open_quad_emitter`` (caught by ``lvs:hbt_quad``) and ``delete_guard_segment`` (caught by the ring check as the fault's command) run in every ``signoff run``. Not built yet: the mirror-halving and bias faults, and the dead-run and start-up rules (``felqo:fault:halve_ccii3_mirror``, ``felqo:fault:shrink_ccii4_bias``, ``felqo:case:*``).
+     - Built: ``hbt_mirror`` holds Q4 and Q5 as two units each, and every tiling closes its own ring from its own four straight segments. The guard-ring check (``make rings``, ``doc/checks.rst``) runs on every tiling, and the tests ``guard ring fails two structures that share a rung`` and ``guard ring fails two structures whose shared rung is deleted`` cover the shared rung. The guard-ring check also passes on the MOS, MIM and rppd tilings, the PMOS row with its own ntap ring. The faults ``open_quad_emitter`` (caught by ``lvs:hbt_quad``), ``delete_guard_segment`` (caught by the ring check as the fault's command) and ``cut_mim_spacing`` (caught by ``drc:mim_array/MIM.b``) run in every ``signoff run``. Not built yet: the mirror-halving and bias faults, and the dead-run and start-up rules (``felqo:fault:halve_ccii3_mirror``, ``felqo:fault:shrink_ccii4_bias``, ``felqo:case:*``).
    * - R7
      - The core current reached 6.0 to 6.9 mA, and start-up from noise at minimum ITUNE took 109 ns.
      - blocks the 6 mA and 50 ns rows
@@ -68,7 +68,7 @@ yet, the row names its entry in ``signoff/pending``.
      - 20 to 30 fF on the inner nodes gave −13.8° per conveyor and outputs 75° apart.
      - blocks the 3° row
      - A branch at Ic/4 a side in the V1-to-V5 path, bias devices sized for about 6 fF.
-     - Not built yet: ``ccii`` AC bench before and after extraction (``felqo:cell:ccii``).
+     - Not built yet: ``ccii`` AC bench before and after extraction (``felqo:cell:ccii``). The ``mos_row`` leaf that the bias rows will use puts each unit's drain between its two fingers, so a unit has one drain diffusion of 0.38 um by w/2.
 
 2 Second review of the plan
 ===========================
@@ -107,3 +107,45 @@ written into ``doc/bench_plan.rst``.
      - blocks the start-up yield row
      - ``started`` is 1 only when ``t_start_ns`` is at most 50. The bench length is fixed at 100 ns.
      - Not built yet (``felqo:case:startup_late``).
+
+3 Findings of the leaf-cell work
+================================
+
+The cases below were found while the MOS, MIM and rppd leaves and the
+wide-metal check were built. Each row gives what failed, its severity, the
+fix or the reason for none, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Magic cuts each cell's contacts on the cell's own grid, so the end cut of a straight ring segment fell 0.15 um from a corner cut (Cnt.b, 0.18 um). ``rppd_pair`` failed drc with 8 such errors, and the HBT rings passed only because their lengths happened to fit.
+     - blocks drc
+     - Straight segments keep their contacts 0.18 um from both ends, with diffusion and Metal1 running on to the corners.
+     - ``drc`` on every tiling in ``signoff run``.
+   * - L2
+     - Magic's GDS output writes no EXTBlock for an rppd body, and the kit deck passes a bar without it, because its Rppd.c and Rppd.d rules start from EXTBlock.
+     - blocks the rppd model's validity
+     - ``rppd_unit`` sets Magic's mask hints for EXTBlock and pSD over the full unit width, 0.18 um beyond the poly.
+     - Tests ``rppd_pair EXTBlock covers every rppd bar by 0.18 um`` and ``rppd_pair without EXTBlock covers no bar``.
+   * - L3
+     - A thin-oxide tap ring around an HV row fails TGO.b against the oxide that Magic grows around the outer dummy diffusion.
+     - blocks drc
+     - The MOS rings use the thick-oxide tap types, so the ring lies in the same ThickGateOx.
+     - ``drc`` on ``mos_nmirror`` and ``mos_pmirror``.
+   * - L4
+     - The kit's M1.e and Mn.e measure with KLayout's default shielding, so two wide lines facing each other at too small a space pass.
+     - degrades drc
+     - The own wide-metal check runs without shielding.
+     - Wide-metal test of two wide Metal2 lines 0.235 um apart (``doc/checks.rst``, Section 7).
+   * - L5
+     - The two members of ``mim_array`` couple by 11.5 fF through their adjacent tracks, against about 77 fF of MIM a member.
+     - degrades a MIM array whose members carry different signals
+     - None yet. A tie track between member tracks, or a wider track pitch, is needed before such an array is used. An array of one signal against ground is not affected.
+     - Extracted netlist of ``mim_array`` in every ``signoff run``; no limit is set on it.
