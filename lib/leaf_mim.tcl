@@ -27,7 +27,7 @@ namespace eval ::felqo::leaf::mim {
         track_width    200
         track_pitch    410
         track_space    210
-        slots          3
+        slots          4
         endcap         145
         t_column_x     0
         b_column_x     600
@@ -116,7 +116,7 @@ proc ::felqo::leaf::mim::bands {structure} {
     variable geometry
     set band [dict create first [track_y $structure 1 0] pitch [dict get $geometry track_pitch] \
         width [dict get $geometry track_width] slots [dict get $geometry slots] \
-        via_width [dict get $geometry via]]
+        via_width [dict get $geometry via] shield 1]
     return [dict create 1 $band -1 $band]
 }
 

@@ -8,7 +8,9 @@ namespace eval ::felqo {}
 # Give each net of a row a slot of one band. The tie net takes the
 # outermost slot, so that every dummy reaches it at the same place; the
 # other nets fill from the device outwards, and spare slots carry the tie.
-proc ::felqo::assign_slots {structure row_label nets_in_order band_name slots cell_name} {
+# A shielded band puts a tie track after every signal track, so that no
+# two signal nets run side by side.
+proc ::felqo::assign_slots {structure row_label nets_in_order band_name slots cell_name {shield 0}} {
     set tie [dict get $structure dummies tie]
     set signals [list]
     foreach net $nets_in_order {
@@ -16,13 +18,20 @@ proc ::felqo::assign_slots {structure row_label nets_in_order band_name slots ce
             lappend signals $net
         }
     }
-    if {[llength $signals] > $slots - 1} {
+    set step [expr {$shield ? 2 : 1}]
+    if {[llength $signals] * $step > $slots - 1 + ($shield ? 1 : 0)} {
+        set room [expr {$shield ? $slots / 2 : $slots - 1}]
         refuse [dict get $structure name] pattern \
-            "$row_label needs [llength $signals] $band_name tracks besides the tie, $cell_name has [expr {$slots - 1}]"
+            "$row_label needs [llength $signals] $band_name tracks besides the tie, $cell_name has $room"
     }
     set assigned [list]
     for {set slot 0} {$slot < $slots} {incr slot} {
-        lappend assigned [expr {$slot < [llength $signals] ? [lindex $signals $slot] : $tie}]
+        set index [expr {$slot / $step}]
+        if {$slot % $step == 0 && $index < [llength $signals]} {
+            lappend assigned [lindex $signals $index]
+        } else {
+            lappend assigned $tie
+        }
     }
     return $assigned
 }
@@ -120,8 +129,9 @@ proc ::felqo::plan {structure} {
         }
         set label "row [expr {$rows - $dummy_rows - $row}]"
         foreach band {1 -1} {
+            set shield [expr {[dict exists $bands $band shield] && [dict get $bands $band shield]}]
             dict set slot_nets $row $band [assign_slots $structure $label [dict get $reached $band] \
-                [band_name $band] [dict get $bands $band slots] "the [dict get $structure device] leaf"]
+                [band_name $band] [dict get $bands $band slots] "the [dict get $structure device] leaf" $shield]
         }
     }
 

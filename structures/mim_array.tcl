@@ -6,7 +6,7 @@
 structure mim_array {
     device   cap_cmim
     unit     {w 5.0 l 5.0}
-    nets     {ca cb vss}
+    nets     {ca vss cb}
     members  {
         CA {units 2  t ca  b vss}
         CB {units 2  t cb  b vss}

@@ -134,15 +134,20 @@ case "centroid passes the quad with Q1 moved half a grid step of its group's cen
     expect_status [run_check centroid.tcl $layout $structures/hbt_quad.tcl] 0 {"agree within 2.5 nm"}
 }
 
-# one unit of each other leaf moved 10 nm: the group's centroid moves by 10 nm over its unit count
-foreach {structure unit x y fragment} {
-    mos_nmirror hvnmos_4000x1000_unit 11040 2500  "groups MA and MB lie 10.0 nm apart"
-    mos_pmirror hvpmos_4000x1000_unit 2760  2500  "groups MA,MB and MC lie 5.0 nm apart"
-    mim_array   mim_unit              3220  14205 "groups CA and CB lie 5.0 nm apart"
-    rppd_pair   rppd_unit_w1_l4       2100  3800  "groups RA and RB lie 5.0 nm apart"
+# one unit of each other leaf moved 10 nm: the group's centroid moves by
+# 10 nm over its unit count; the unit's place comes from the tile plan
+foreach {structure instance unit fragment} {
+    mos_nmirror MA_1 hvnmos_4000x1000_unit "groups MA and MB lie 10.0 nm apart"
+    mos_pmirror MC_1 hvpmos_4000x1000_unit "groups MA,MB and MC lie 5.0 nm apart"
+    mim_array   CA_1 mim_unit              "groups CA and CB lie 5.0 nm apart"
+    rppd_pair   RA_1 rppd_unit_w1_l4       "groups RA and RB lie 5.0 nm apart"
 } {
     case "centroid fails $structure with one unit moved 10 nm" {
-        set layout [planted ${structure}_x10 edit=move gds=[gds $structure] cell=$structure unit=$unit x=$x y=$y dx=10 dy=0]
+        set plan [::felqo::plan [load $structures/$structure.tcl]]
+        set place [lsearch -inline -index 1 [dict get $plan units] $instance]
+        expect {$place ne ""} "no unit $instance in the plan"
+        set layout [planted ${structure}_x10 edit=move gds=[gds $structure] cell=$structure unit=$unit \
+            x=[dict get $place x] y=[dict get $place y] dx=10 dy=0]
         expect_status [run_check centroid.tcl $layout $structures/$structure.tcl] 1 [list $fragment]
     }
 }

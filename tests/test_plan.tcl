@@ -115,3 +115,30 @@ foreach path [lsort [glob [file join $root structures *.tcl]]] {
         }
     }
 }
+
+# shielded bands: a tie track after every signal track
+case "a shielded band puts the tie between signal nets" {
+    set structure {name shielded dummies {tie vss}}
+    expect {[::felqo::assign_slots $structure row {a b vss a} top 4 leaf 1] eq {a vss b vss}} "a b order"
+    expect {[::felqo::assign_slots $structure row {b a} top 4 leaf 1] eq {b vss a vss}} "b a order"
+    expect {[::felqo::assign_slots $structure row {a} top 4 leaf 1] eq {a vss vss vss}} "one signal"
+    expect {[::felqo::assign_slots $structure row {a b} top 4 leaf 0] eq {a b vss vss}} "unshielded"
+}
+
+case "a shielded band refuses one signal net more than half its slots" {
+    refused {::felqo::assign_slots {name shielded dummies {tie vss}} row {a b c} top 4 leaf 1} \
+        {FELQO DESCRIPTION shielded pattern} {"needs 3 top tracks besides the tie, leaf has 2"}
+    refused {::felqo::assign_slots {name shielded dummies {tie vss}} row {a b} top 3 leaf 1} \
+        {FELQO DESCRIPTION shielded pattern} {"needs 2 top tracks besides the tie, leaf has 1"}
+}
+
+case "mim_array runs no two member nets on neighbouring tracks" {
+    set plan [::felqo::plan [load [file join $root structures mim_array.tcl]]]
+    dict for {row bands} [dict get $plan slot_nets] {
+        dict for {band nets} $bands {
+            foreach first [lrange $nets 0 end-1] second [lrange $nets 1 end] {
+                expect {$first eq "vss" || $second eq "vss"} "row $row band $band: $first beside $second"
+            }
+        }
+    }
+}
