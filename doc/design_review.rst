@@ -145,7 +145,7 @@ fix or the reason for none, and what covers it.
      - The own wide-metal check runs without shielding.
      - Wide-metal test of two wide Metal2 lines 0.235 um apart (``doc/checks.rst``, Section 7).
    * - L5
-     - The two members of ``mim_array`` couple by 11.5 fF through their adjacent tracks, against about 77 fF of MIM a member.
+     - The two members of the first ``mim_array`` coupled by 11.5 fF through their adjacent tracks, against about 77 fF of MIM a member. A matched C1 and C5 array would couple node 1 to node 5.
      - degrades a MIM array whose members carry different signals
-     - None yet. A tie track between member tracks, or a wider track pitch, is needed before such an array is used. An array of one signal against ground is not affected.
-     - Extracted netlist of ``mim_array`` in every ``signoff run``; no limit is set on it.
+     - Shielded bands: a tie track follows every member track, and the vss exit lies between the ca and cb exits. The extracted coupling fell to 1.9 fF, and the array grew from 406.35 to 436.92 um².
+     - Test ``mim_array runs no two member nets on neighbouring tracks``; the extracted netlist of ``mim_array`` in every ``signoff run``, on which no limit is set.

@@ -165,16 +165,18 @@ unit of ``mim_array`` (w = l = 5 um), measured from the MIM centre.
    * - Vmim field under TopMetal1
      - 4.80 by 5.00 um, 12 cuts of 0.42 um
    * - Metal2 tracks
-     - three a band, 0.20 um at 0.41 um pitch
+     - four a band, 0.20 um at 0.41 um pitch, shielded
    * - Metal1 columns
      - 0.31 um; top plate at x = 0 (upper band), bottom plate at x = 0.60 um (lower band)
    * - unit pitch
-     - 6.44 by 9.47 um (61.0 um²)
+     - 6.44 by 10.29 um (66.3 um²)
    * - space to the next unit
-     - MIM 1.44 um (x) and 4.47 um (y), Metal5 0.24 um, TopMetal1 1.64 um
+     - MIM 1.44 um (x) and 5.29 um (y), Metal5 0.24 um, TopMetal1 1.64 um
 
 The x pitch is set by the Metal5 plate space (M5.e, 0.24 um beside a plate
-wider than 0.39 um) and the TopMetal1 space (TM1.b, 1.64 um). The kit
+wider than 0.39 um) and the TopMetal1 space (TM1.b, 1.64 um). The bands are
+shielded (Section 4), so a band of four slots carries two member nets, each
+with a tie track beside it. The kit
 model's 1.5 fF/um² and 40 aF/um give about 38 fF a unit by hand. The leaf
 refuses a side off the 10 nm grid, a top plate narrower than TM1.a allows,
 a Metal5 plate that would need slits, a MIM above 5625 um² (MIM.g), any
@@ -263,16 +265,18 @@ Column widths come from the cells of the top row, so a leaf may have end
 cells narrower than its unit, and every role must span the same rows. Every
 cell draws all tracks of both bands across its full width, so abutted cells
 join them, and the tiler adds only a Via1 from a column to the slot of its
-net. The outermost slot of each band carries the tie net.
+net. The outermost slot of each band carries the tie net. A leaf may ask
+for shielded bands, in which a tie track follows every signal track, so
+that no two signal nets of a row run side by side (``mim_unit`` does).
 
 5 Tilings
 =========
 
 The tilings built so far are listed in the following table. Area is the
-figure ``CELL.area_um2`` of the whole ``signoff run signoff/qosc.toml``:
-for the HBT tilings the run that ``make budget`` made on commit 720254f,
-for the others the run on commit 0502e4d (their first in the configuration;
-the HBT figures did not change in it). The hand figure is the plan's ring
+figure ``CELL.area_um2`` of the whole ``signoff run signoff/qosc.toml``
+that ``make budget`` made, for the HBT tilings on commit 720254f and for
+the others on the commit named in ``doc/run_budget.rst`` (the HBT figures
+are the same in both). The hand figure is the plan's ring
 outline grown by the layer that reaches farthest beyond the ring: pSD by
 0.03 um around a thin-oxide ptap ring, ThickGateOx by 0.27 um around the
 NMOS row, and NWell by 0.62 um around the PMOS row.
@@ -319,9 +323,9 @@ NMOS row, and NWell by 0.62 um around the PMOS row.
    * - ``mim_array``
      - CA CB / CB CA (groups CA and CB)
      - 2 by 2, no dummies
-     - 18.64 by 21.80
-     - 406.35
-     - 406.35
+     - 18.64 by 23.44
+     - 436.92
+     - 436.92
    * - ``rppd_pair``
      - RA RB RB RA (groups RA and RB)
      - 4 units and 2 dummy bars
@@ -334,12 +338,12 @@ aside, as ``signoff`` runs them only on finished tiles), LVS and extraction
 in the same run, and the own centroid, guard-ring, LU.b and wide-metal
 checks (``make checks``, ``doc/checks.rst``).
 
-The extracted ``mim_array`` couples its two members by 11.5 fF (ca to cb),
-against 8.8 fF of ca to vss wiring and, by hand, about 77 fF of MIM a member
-(extracted netlist of the run on 0502e4d). The ca and cb tracks run side by
-side, 0.21 um apart, in both bands of both rows. An array whose members
-carry different signals needs a tie track between them or a wider track
-pitch, which the tiler does not draw yet.
+The first ``mim_array`` (commit 0502e4d) ran its ca and cb tracks side by
+side, 0.21 um apart, and its extracted netlist coupled the two members by
+11.5 fF, against about 77 fF of MIM a member by hand. With shielded bands
+and the vss exit placed between the ca and cb exits, the extracted coupling
+is 1.9 fF, and each member sees 18.7 fF of wiring to vss (``signoff run
+--only drc,lvs,pex`` on mim_array, on commit bf80fa4).
 
 The extracted ``hbt_mirror`` gives an X-to-Z DC transfer of
 0.99747 at tt, 0.99372 at slow_hot and 0.99926 at fast_cold (bench
