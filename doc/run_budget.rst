@@ -8,11 +8,11 @@ Run budget
 CI must end within 60 minutes on two cores. The plan holds the layout build
 to 5 minutes, the unit tests and own checks to 5 minutes and the whole
 ``signoff run`` to 40 minutes. The figures below are wall times from
-``make budget`` (``lib/budget.sh``), run on commit 543d361 on 2026-12-24
+``make budget`` (``lib/budget.sh``), run on commit 5ab2527 on 2026-12-24
 under ``taskset -c 0,1``, so that it had the two cores of a CI machine.
-The same script gave drc times of 7.5 to 7.9 s on commit 720254f on an
-earlier machine of the same kind, so the check times below vary about
-twofold between machines.
+The same script gave drc times of 14.7 to 17.7 s a tiling on commit 543d361
+and 7.5 to 7.9 s on commit 720254f, on other machines of the same kind, so
+the check times below vary about twofold between machines.
 
 ``make budget`` cleans ``build/``, times ``make all`` on one job, the own
 checks, the studies and the unit tests, then times ``signoff run --only
@@ -20,7 +20,7 @@ CHECK`` for each tiling alone, from a one-cell copy of the configuration
 under ``build/budget/``. Each check time therefore holds the start of
 ``signoff`` itself, about half a second. The whole run is ``signoff run
 signoff/qosc.toml`` with every check, the ``mirror`` bench at three corners
-and the two faults among them.
+and the three faults among them.
 
 2 Build, own checks and tests
 =============================
@@ -33,14 +33,14 @@ given in the following table.
 
    * - Step
      - Wall time (s)
-   * - ``make all``: npn13G2 core by PCell, three layouts by Magic, three LVS netlists
-     - 9.1
-   * - ``make checks``: centroid, guard ring and LU.b on three tilings
-     - 4.0
+   * - ``make all``: npn13G2 core by PCell, seven layouts by Magic, seven LVS netlists
+     - 4.2
+   * - ``make checks``: centroid, guard ring, LU.b and wide-metal spacing on seven tilings
+     - 4.7
    * - ``make study``: ``npn_beta``, ``ccii_offset``, and ``quad_gradient`` with its line layout
-     - 1.5
-   * - ``tclsh tests/run.tcl``: 130 unit tests
-     - 40.5
+     - 0.8
+   * - ``tclsh tests/run.tcl``: 215 unit tests
+     - 31.3
 
 3 Sign-off checks by tiling
 ===========================
@@ -55,17 +55,33 @@ The check times of each tiling are given in the following table.
      - lvs (s)
      - pex (s)
    * - ``hbt_pair``
-     - 14.7
-     - 1.8
-     - 1.7
+     - 8.4
+     - 1.0
+     - 0.9
    * - ``hbt_quad``
-     - 15.6
-     - 2.0
-     - 2.1
+     - 8.6
+     - 0.9
+     - 1.0
    * - ``hbt_mirror``
-     - 17.7
-     - 1.6
-     - 2.1
+     - 8.8
+     - 1.0
+     - 0.9
+   * - ``mos_nmirror``
+     - 8.6
+     - 1.1
+     - 0.9
+   * - ``mos_pmirror``
+     - 8.5
+     - 0.8
+     - 0.9
+   * - ``mim_array``
+     - 8.2
+     - 0.9
+     - 0.8
+   * - ``rppd_pair``
+     - 8.1
+     - 0.9
+     - 0.9
 
 4 Whole runs
 ============
@@ -77,10 +93,10 @@ The whole runs are given in the following table.
 
    * - Run
      - Wall time (s)
-   * - ``signoff run signoff/qosc.toml`` (ends SIGNOFF OPEN), faults included
-     - 19.7
-   * - ``.ci/run`` on a clean clone of 21bb90b, empty HOME, ``taskset -c 0,1``
-     - 72.7
+   * - ``signoff run signoff/qosc.toml`` (ends SIGNOFF OPEN), three faults included (20 s of it)
+     - 30.9
+   * - ``.ci/run`` on a clean clone of CICOMMIT, empty HOME, ``taskset -c 0,1``
+     - CITIME
 
 No bench of the oscillator exists yet, so the transient budget of the plan
 (about 130 runs of about 30 s each) is not measured. It is the open part of
