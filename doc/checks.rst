@@ -168,8 +168,8 @@ KLayout's default shielding, and a wide line's own edge then shields the
 line facing it, so two wide lines at too small a space pass there. The check runs without
 shielding. TopMetal1 carries no wide-line rule here.
 
-The tilings pass as the following table gives, from ``make checks`` on
-commit 97b4601. No line is wider than 10 um, and no tiling holds TopMetal2.
+The tilings pass as the following table gives, from the ``make checks``
+of ``make budget`` on commit 5ab2527. No line is wider than 10 um, and no tiling holds TopMetal2.
 
 .. list-table::
    :header-rows: 1
@@ -225,8 +225,8 @@ every tiling.
 6 Results on the tilings
 ========================
 
-The results below are from ``make checks`` on commit 97b4601
-(``build/checks/``). The wide-metal results are in Section 5.
+The results below are from the ``make checks`` of ``make budget`` on
+commit 5ab2527 (``build/budget/checks.txt``). The wide-metal results are in Section 5.
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +362,8 @@ The test runner lists no miss for these files.
 Three faults of the specification are ``[[fault]]`` entries of
 ``signoff/qosc.toml``, each a patch in ``tests/faults/`` that ``signoff``
 applies to a copy of the project. All three are caught in every ``signoff
-run``, as the following table gives for the run on commit 0502e4d.
+run``, as the following table gives for the whole run of ``make budget``
+on commit 5ab2527.
 
 .. list-table::
    :header-rows: 1
