@@ -95,8 +95,8 @@ The whole runs are given in the following table.
      - Wall time (s)
    * - ``signoff run signoff/qosc.toml`` (ends SIGNOFF OPEN), three faults included (20 s of it)
      - 30.9
-   * - ``.ci/run`` on a clean clone of CICOMMIT, empty HOME, ``taskset -c 0,1``
-     - CITIME
+   * - ``.ci/run`` on a clean clone of 16377ea, empty HOME, ``taskset -c 0,1``
+     - 83.0
 
 No bench of the oscillator exists yet, so the transient budget of the plan
 (about 130 runs of about 30 s each) is not measured. It is the open part of
