@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sg13g2  # noqa: E402
 from sg13g2 import pya  # noqa: E402
 from sg13g2 import CheckError  # noqa: E402
+from sg13g2 import box_text, plural  # noqa: E402
 
 TOOL = "lu_b"
 REACH_UM = 20.0
@@ -48,15 +49,6 @@ def grown(ties, shape):
         for edge in tie.each_edge():
             parts.insert(shape.minkowski_sum(edge, False))
     return parts.merged()
-
-
-def box_text(box, dbu):
-    box = box.to_dtype(dbu)
-    return f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
-
-
-def plural(count, word):
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
 
 
 def verdict(name, layout, nplus, ties):
@@ -111,16 +103,7 @@ def main():
     ties = ((activ & psd) - nwell).merged().overlapping(contacts)
 
     lines, status = verdict(name, layout, nplus, ties)
-    print("\n".join(lines))
-
-    # The build step needs a report only from a passing cell.
-    if status == 0 and report:
-        try:
-            with open(report, "w") as file:
-                file.write("\n".join(lines) + "\n")
-        except OSError as error:
-            raise CheckError(f"cannot write {report}: {error.strerror}")
-    return status
+    return sg13g2.finish(lines, status, report)
 
 
 sg13g2.run(TOOL, main)

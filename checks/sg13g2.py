@@ -64,6 +64,31 @@ def run(tool, main):
     sys.exit(status or 0)
 
 
+def finish(lines, status, report):
+    """Write the report of a passing cell, then print the verdict; return the status.
+
+    The report comes first, so that a report which cannot be written never
+    leaves a PASS line behind.
+    """
+    if status == 0 and report:
+        try:
+            with open(report, "w") as file:
+                file.write("\n".join(lines) + "\n")
+        except OSError as error:
+            raise CheckError(f"cannot write {report}: {error.strerror}")
+    print("\n".join(lines))
+    return status
+
+
+def box_text(box, dbu):
+    box = box.to_dtype(dbu)
+    return f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
+
+
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
 def arguments():
     """NAME=VALUE words of the command line."""
     given = {}

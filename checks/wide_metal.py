@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sg13g2  # noqa: E402
 from sg13g2 import pya  # noqa: E402
 from sg13g2 import CheckError  # noqa: E402
+from sg13g2 import box_text, plural  # noqa: E402
 
 TOOL = "wide_metal"
 
@@ -51,15 +52,6 @@ def metal(layout, cell, name):
     if index is None:
         return pya.Region()
     return pya.Region(cell.begin_shapes_rec(index))
-
-
-def box_text(box, dbu):
-    box = box.to_dtype(dbu)
-    return f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
-
-
-def plural(count, word):
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
 
 
 # ---------------------------------------------------------------------------
@@ -149,18 +141,7 @@ def main():
     cell = sg13g2.cell_named(layout, name, path)
 
     lines, status = verdict(name, layout, cell, path)
-
-    # The build step needs a report only from a passing cell. It is written
-    # before the verdict is printed, so a report that cannot be written never
-    # leaves a PASS line behind.
-    if status == 0 and report:
-        try:
-            with open(report, "w") as file:
-                file.write("\n".join(lines) + "\n")
-        except OSError as error:
-            raise CheckError(f"cannot write {report}: {error.strerror}")
-    print("\n".join(lines))
-    return status
+    return sg13g2.finish(lines, status, report)
 
 
 sg13g2.run(TOOL, main)

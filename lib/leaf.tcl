@@ -49,6 +49,20 @@ proc ::felqo::leaf::of {structure} {
     return ::felqo::leaf::[dict get $kinds $device]
 }
 
+# Nets of one unit by terminal: a member's own, or the tie net on every
+# terminal of a dummy. Leaves whose dummies differ answer for themselves.
+proc ::felqo::leaf::unit_nets {structure member terminals} {
+    set nets [dict create]
+    foreach terminal $terminals {
+        if {$member eq "dummy"} {
+            dict set nets $terminal [dict get $structure dummies tie]
+        } else {
+            dict set nets $terminal [dict get $structure members $member $terminal]
+        }
+    }
+    return $nets
+}
+
 # ---------------------------------------------------------------------------
 # Magic drawing helpers
 # ---------------------------------------------------------------------------

@@ -78,15 +78,7 @@ proc ::felqo::leaf::hbt::role {structure member column columns} {
 }
 
 proc ::felqo::leaf::hbt::nets {structure role member} {
-    set nets [dict create]
-    foreach terminal {c b e} {
-        if {$member eq "dummy"} {
-            dict set nets $terminal [dict get $structure dummies tie]
-        } else {
-            dict set nets $terminal [dict get $structure members $member $terminal]
-        }
-    }
-    return $nets
+    return [unit_nets $structure $member {c b e}]
 }
 
 proc ::felqo::leaf::hbt::line {structure unit} {

@@ -131,15 +131,7 @@ proc ::felqo::leaf::mim::role {structure member column columns} {
 # A dummy place, which only the own checks ask about, has both plates on
 # the tie net.
 proc ::felqo::leaf::mim::nets {structure role member} {
-    set nets [dict create]
-    foreach terminal {t b} {
-        if {$member eq "dummy"} {
-            dict set nets $terminal [dict get $structure dummies tie]
-        } else {
-            dict set nets $terminal [dict get $structure members $member $terminal]
-        }
-    }
-    return $nets
+    return [unit_nets $structure $member {t b}]
 }
 
 proc ::felqo::leaf::mim::line {structure unit} {

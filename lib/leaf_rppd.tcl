@@ -148,15 +148,7 @@ proc ::felqo::leaf::rppd::role {structure member column columns} {
 }
 
 proc ::felqo::leaf::rppd::nets {structure role member} {
-    set nets [dict create]
-    foreach terminal {p n} {
-        if {$member eq "dummy"} {
-            dict set nets $terminal [dict get $structure dummies tie]
-        } else {
-            dict set nets $terminal [dict get $structure members $member $terminal]
-        }
-    }
-    return $nets
+    return [unit_nets $structure $member {p n}]
 }
 
 proc ::felqo::leaf::rppd::line {structure unit} {

@@ -19,8 +19,8 @@ proc ::felqo::assign_slots {structure row_label nets_in_order band_name slots ce
         }
     }
     set step [expr {$shield ? 2 : 1}]
-    if {[llength $signals] * $step > $slots - 1 + ($shield ? 1 : 0)} {
-        set room [expr {$shield ? $slots / 2 : $slots - 1}]
+    set room [expr {$shield ? $slots / 2 : $slots - 1}]
+    if {[llength $signals] > $room} {
         refuse [dict get $structure name] pattern \
             "$row_label needs [llength $signals] $band_name tracks besides the tie, $cell_name has $room"
     }

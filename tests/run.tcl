@@ -97,6 +97,15 @@ proc ::test::garbled_file {path text} {
     return $path
 }
 
+# A check script's refusal: exit status 2, the fragment in its output, and
+# no PASS that could be read as a verdict.
+proc ::test::script_refused {result fragment} {
+    lassign $result status output
+    expect {$status == 2} "exit status $status, not 2: $output"
+    expect {[string first $fragment $output] >= 0} "output lacks '$fragment': $output"
+    expect {[string first PASS $output] < 0} "refusal reads as a pass: $output"
+}
+
 # fresh registry for each description read
 proc ::test::load {path} {
     set ::felqo::structures [dict create]

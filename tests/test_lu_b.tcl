@@ -48,13 +48,6 @@ proc ::test::lu_b_fails {result boxes {fragment ""}} {
     }
 }
 
-proc ::test::lu_b_refused {result fragment} {
-    lassign $result status output
-    expect {$status == 2} "exit status $status, not 2: $output"
-    expect {[string first $fragment $output] >= 0} "output lacks '$fragment': $output"
-    expect {[string first PASS $output] < 0} "refusal reads as a pass: $output"
-}
-
 # ---------------------------------------------------------------------------
 # Distance along the axes
 # ---------------------------------------------------------------------------
@@ -118,23 +111,23 @@ case "LU.b fails an N+ corner at 20.1 um on a diagonal" {
 # ---------------------------------------------------------------------------
 
 case "LU.b refuses a missing GDS" {
-    lu_b_refused [lu_b_check gds=[file join $scratch missing none.gds] cell=lu_b_case] "cannot read"
+    script_refused [lu_b_check gds=[file join $scratch missing none.gds] cell=lu_b_case] "cannot read"
 }
 
 case "LU.b refuses a garbled GDS" {
     set path [garbled_file [file join $scratch garbled garbled.gds] "not a layout"]
-    lu_b_refused [lu_b_check gds=$path cell=lu_b_case] "cannot read"
+    script_refused [lu_b_check gds=$path cell=lu_b_case] "cannot read"
 }
 
 case "LU.b refuses a missing cell" {
     set path [lu_b_layout missing_cell 19.9]
-    lu_b_refused [lu_b_check gds=$path cell=no_such_cell] "no cell no_such_cell"
+    script_refused [lu_b_check gds=$path cell=no_such_cell] "no cell no_such_cell"
 }
 
 case "LU.b refuses a missing parameter" {
     set path [lu_b_layout missing_parameter 19.9]
-    lu_b_refused [lu_b_check cell=lu_b_case] "no gds given"
-    lu_b_refused [lu_b_check gds=$path] "no cell given"
+    script_refused [lu_b_check cell=lu_b_case] "no gds given"
+    script_refused [lu_b_check gds=$path] "no cell given"
 }
 
 # ---------------------------------------------------------------------------

@@ -47,13 +47,6 @@ proc ::test::wide_metal_fails {result places} {
     }
 }
 
-proc ::test::wide_metal_refused {result fragment} {
-    lassign $result status output
-    expect {$status == 2} "exit status $status, not 2: $output"
-    expect {[string first $fragment $output] >= 0} "output lacks '$fragment': $output"
-    expect {[string first PASS $output] < 0} "refusal reads as a pass: $output"
-}
-
 # The neighbour above a line of length run + 1 faces it from x = 1 um.
 proc ::test::wide_metal_place {layer width gap run limit} {
     set box [format "(1.000, %.3f; %.3f, %.3f)" $width [expr {1 + $run}] [expr {$width + $gap}]]
@@ -165,27 +158,27 @@ foreach {gaps places} {
 # ---------------------------------------------------------------------------
 
 case "wide_metal refuses a missing GDS" {
-    wide_metal_refused [wide_metal_check gds=[file join $scratch missing none.gds] cell=wide_metal_case] "cannot read"
+    script_refused [wide_metal_check gds=[file join $scratch missing none.gds] cell=wide_metal_case] "cannot read"
 }
 
 case "wide_metal refuses a garbled GDS" {
     set path [garbled_file [file join $scratch garbled garbled.gds] "not a layout"]
-    wide_metal_refused [wide_metal_check gds=$path cell=wide_metal_case] "cannot read"
+    script_refused [wide_metal_check gds=$path cell=wide_metal_case] "cannot read"
 }
 
 case "wide_metal refuses a missing cell" {
     set path [wide_metal_layout missing_cell Metal2 0.395 0.24 1.005]
-    wide_metal_refused [wide_metal_check gds=$path cell=no_such_cell] "no cell no_such_cell"
+    script_refused [wide_metal_check gds=$path cell=no_such_cell] "no cell no_such_cell"
 }
 
 case "wide_metal refuses a missing parameter" {
     set path [wide_metal_layout missing_parameter Metal2 0.395 0.24 1.005]
-    wide_metal_refused [wide_metal_check cell=wide_metal_case] "no gds given"
-    wide_metal_refused [wide_metal_check gds=$path] "no cell given"
+    script_refused [wide_metal_check cell=wide_metal_case] "no gds given"
+    script_refused [wide_metal_check gds=$path] "no cell given"
 }
 
 case "wide_metal refuses a 10 nm database unit" {
-    wide_metal_refused [wide_metal_case coarse_grid Metal2 0.4 0.23 1.1 dbu=0.01] "database unit of 0.01 um"
+    script_refused [wide_metal_case coarse_grid Metal2 0.4 0.23 1.1 dbu=0.01] "database unit of 0.01 um"
 }
 
 # ---------------------------------------------------------------------------
