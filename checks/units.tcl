@@ -163,7 +163,7 @@ proc ::felqo::check::assign {structure units} {
         if {$member_key in $dummies} {
             error "$name: member $member has the nets of a dummy ([describe $device $spec])"
         }
-        if {[dict exists $keys $member_key] && [dict get $keys $member_key] ne $member} {
+        if {[dict exists $keys $member_key]} {
             error "$name: members [dict get $keys $member_key] and $member have the same nets and cannot be told apart"
         }
         dict set keys $member_key $member
