@@ -23,7 +23,7 @@ CHECK_TOOLS := $(wildcard checks/*.tcl checks/*.py)
 STEP       := lib/step.sh
 LOG        := $(BUILD)/log
 
-.PHONY: all study test unit checks centroids rings latchup widemetal signoff budget clean
+.PHONY: all study test unit checks centroids rings latchup widemetal signoff budget characterise clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(SPICE)
@@ -122,6 +122,20 @@ signoff: all
 
 budget:
 	bash lib/budget.sh
+
+# ---------------------------------------------------------------------------
+# Conveyor characterisation on the schematic, for doc/ccii.rst
+# ---------------------------------------------------------------------------
+
+CHARACTERISE := $(BUILD)/characterise
+SWEEP        := ic_fixed=100e-6,200e-6,300e-6,500e-6,700e-6
+
+characterise:
+	@mkdir -p $(CHARACTERISE)
+	signoff sim signoff/qosc.toml ccii_ac --corner tt --schematic --samples 0 --at $(SWEEP) > $(CHARACTERISE)/ccii_ac_sweep.txt
+	signoff sim signoff/qosc.toml ccii_op --corner tt --schematic --samples 0 --at $(SWEEP) > $(CHARACTERISE)/ccii_op_sweep.txt
+	signoff sim signoff/qosc.toml ccii_ac --schematic > $(CHARACTERISE)/ccii_ac.txt
+	signoff sim signoff/qosc.toml ccii_op --schematic > $(CHARACTERISE)/ccii_op.txt
 
 clean:
 	rm -rf $(BUILD)

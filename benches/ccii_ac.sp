@@ -1,0 +1,269 @@
+* ccii_ac.sp: ccii small-signal figures and lags at the Ic that gives a target Rx
+* ---------------------------------------------------------------------------
+* Static figures (Rx, alpha, beta, Ry, Rz) come from two operating points.
+* The HBT thermal pole lies near 34 MHz, so the static slope is the 1 MHz
+* figure; ngspice's AC analysis of the self-heating npn13G2 gives the
+* thermal term with the wrong sign (benches/study/hbt_thermal_ac.sp).
+* Lags come from AC analyses at 400 MHz, 800 MHz and the band frequency
+* 400 MHz * 1004 / rx_target, far above that pole.
+* ---------------------------------------------------------------------------
+
+.param rx_target=502 vcm=1.5 ic_fixed=0
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+* supplies and bias
+vdd   vdd 0 {vdd}
+ib    vdd ibias 40u
+
+* conveyor: X test current, X load switched by alter, Z at AC ground
+vy    y  0  dc {vcm} ac 0
+ix    0  x  dc 0 ac 1
+rl    x  xl 1e12
+cl    x  xl 1e-18
+vxl   xl 0  {vcm}
+vz    z  0  dc {vcm} ac 0
+xdut  vdd 0 y x z ibias ccii
+
+* long-channel Z cell at the same bias, for its Rz
+iblz  vdd ibiaslz 40u
+vylz  ylz 0 {vcm}
+vzlz  zlz 0 dc {vcm} ac 0
+xlz   vdd 0 ylz xlz zlz ibiaslz ccii_lz
+
+.csparam rxt = {rx_target}
+.csparam icfix = {ic_fixed}
+.csparam vcmv = {vcm}
+
+.control
+set noaskquit
+
+* vectors made before the first analysis outlive every plot
+let fb = 400e6 * 1004 / rxt
+let ibv = 0.3 / rxt / 8
+let ibmax = 4 * ibv
+let ibmin = ibv / 32
+let converged = 0
+let step = 0
+let steps = 12
+let dx = 0
+let rx = 0
+let alpha = 0
+let gain = 0
+let ry = 0
+let rz = 0
+let rz_lz = 0
+let low = 0
+let level = 0
+let lag = 0
+let dead = 0
+
+* Ic search on the static Rx: Rx*Ic is nearly constant, so the bias is
+* scaled by Rx/target, within 1/32 to 4 times the first guess
+* a fixed Ic takes one pass and no search
+if icfix > 0
+  let ibv = icfix / 8
+  let steps = 1
+end
+while step < steps
+  alter ib = $&ibv
+  let dx = ibv * 8 / 100
+  let low = -dx
+  alter ix = $&low
+  op
+  let low = v(x)
+  alter ix = $&dx
+  op
+  let rx = (v(x) - low) / (2 * dx)
+  echo "search: step $&step ibias $&ibv rx $&rx"
+  if abs(rx / rxt - 1) < 1e-3 or icfix > 0
+    let converged = 1
+    break
+  end
+  let ibv = ibv * rx / rxt
+  if ibv > ibmax
+    let ibv = ibmax
+  end
+  if ibv < ibmin
+    let ibv = ibmin
+  end
+  let step = step + 1
+end
+if converged eq 0
+  let dead = 1
+end
+
+* a conveyor that the search cannot bias runs nothing more, because its
+* floating emitters leave later operating points without a solution
+if dead eq 1
+  echo "dead = 1"
+  echo "ic_ua = 0"
+  echo "rx_ohm = $&rx"
+  echo "alpha = 0"
+  echo "beta = 0"
+  echo "lag_fol_deg = 180"
+  echo "lag_mir_deg = 180"
+  echo "lag_fol_400_deg = 180"
+  echo "lag_fol_800_deg = 180"
+  echo "lag_mir_400_deg = 180"
+  echo "lag_mir_800_deg = 180"
+  echo "lag_c3_400_deg = 180"
+  echo "lag_c3_800_deg = 180"
+else
+* alpha: the same two points, Z held
+  let low = -dx
+  alter ix = $&low
+  op
+  let low = i(vz)
+  alter ix = $&dx
+  op
+  let alpha = -(i(vz) - low) / (2 * dx)
+  if alpha < 0.5
+    let dead = 1
+  end
+
+* expression inputs at the found bias, X open
+  alter ix = 0
+  op
+  echo "op_ic1 = $&@q.xdut.xq1.qnpn13g2[ic]"
+  echo "op_ic2 = $&@q.xdut.xq2.qnpn13g2[ic]"
+  let low = @q.xdut.xq3_1.qnpn13g2[ic] + @q.xdut.xq3_2.qnpn13g2[ic] + @q.xdut.xq3_3.qnpn13g2[ic] + @q.xdut.xq3_4.qnpn13g2[ic]
+  echo "op_ic3 = $&low"
+  let low = @q.xdut.xq4_1.qnpn13g2[ic] + @q.xdut.xq4_2.qnpn13g2[ic]
+  echo "op_ic4 = $&low"
+  let low = @q.xdut.xq5_1.qnpn13g2[ic] + @q.xdut.xq5_2.qnpn13g2[ic]
+  echo "op_ic5 = $&low"
+  echo "op_beta = $&@q.xdut.xq3_1.qnpn13g2[beta]"
+  let low = @n.xdut.xma_1.nsg13_hv_nmos[gds] + @n.xdut.xma_2.nsg13_hv_nmos[gds]
+  echo "op_ga = $&low"
+  echo "op_gb = $&@n.xdut.xmb.nsg13_hv_pmos[gds]"
+  let low = @n.xdut.xmc_1.nsg13_hv_nmos[gds] + @n.xdut.xmc_2.nsg13_hv_nmos[gds] + @n.xdut.xmc_3.nsg13_hv_nmos[gds] + @n.xdut.xmc_4.nsg13_hv_nmos[gds]
+  let low = low + @n.xdut.xmc_5.nsg13_hv_nmos[gds] + @n.xdut.xmc_6.nsg13_hv_nmos[gds] + @n.xdut.xmc_7.nsg13_hv_nmos[gds] + @n.xdut.xmc_8.nsg13_hv_nmos[gds]
+  echo "op_gc = $&low"
+  let low = @n.xdut.xmx_1.nsg13_hv_pmos[gds] + @n.xdut.xmx_2.nsg13_hv_pmos[gds]
+  echo "op_gx = $&low"
+  let low = @n.xdut.xmz_1.nsg13_hv_pmos[gds] + @n.xdut.xmz_2.nsg13_hv_pmos[gds]
+  echo "op_gz = $&low"
+  echo "op_gr = $&@n.xdut.xmr2.nsg13_hv_nmos[gds]"
+
+* beta and Ry: Y moved 10 mV each way, X open
+  let level = vcmv - 0.01
+  alter vy = $&level
+  op
+  let low = v(x)
+  let ry = i(vy)
+  let level = vcmv + 0.01
+  alter vy = $&level
+  op
+  let gain = (v(x) - low) / 0.02
+  let ry = 0.02 / (ry - i(vy))
+
+* Rz of both cells: Z moved 10 mV each way, X open
+  alter vy = $&vcmv
+  let level = vcmv - 0.01
+  alter vz = $&level
+  alter vzlz = $&level
+  alter iblz = $&ibv
+  op
+  let rz = i(vz)
+  let rz_lz = i(vzlz)
+  let level = vcmv + 0.01
+  alter vz = $&level
+  alter vzlz = $&level
+  op
+  let rz = 0.02 / (rz - i(vz))
+  let rz_lz = 0.02 / (rz_lz - i(vzlz))
+  alter vz = $&vcmv
+  alter vzlz = $&vcmv
+
+* mirror lag: test current into X, Z at AC ground
+  ac lin 1 400e6 400e6
+  let lag = -180 / pi * ph(-i(vz))
+  if dead eq 1
+    let lag = 180
+  end
+  echo "lag_mir_400_deg = $&lag"
+  ac lin 1 800e6 800e6
+  let lag = -180 / pi * ph(-i(vz))
+  if dead eq 1
+    let lag = 180
+  end
+  echo "lag_mir_800_deg = $&lag"
+  ac lin 1 $&fb $&fb
+  let lag = -180 / pi * ph(-i(vz))
+  if dead eq 1
+    let lag = 180
+  end
+  echo "lag_mir_deg = $&lag"
+
+* follower lag: Y driven, X loaded by 2 Rx to VCM
+  alter ix acmag = 0
+  alter vy acmag = 1
+  let low = 2 * rxt
+  alter rl = $&low
+  ac lin 1 400e6 400e6
+  let lag = -180 / pi * ph(v(x))
+  if dead eq 1
+    let lag = 180
+  end
+  echo "lag_fol_400_deg = $&lag"
+  ac lin 1 800e6 800e6
+  let lag = -180 / pi * ph(v(x))
+  if dead eq 1
+    let lag = 180
+  end
+  echo "lag_fol_800_deg = $&lag"
+  ac lin 1 $&fb $&fb
+  let lag = -180 / pi * ph(v(x))
+  if dead eq 1
+    let lag = 180
+  end
+  echo "lag_fol_deg = $&lag"
+
+* CCII3 lag: Z current delivered per Vy, X returned through 1 kohm and
+* 3.5 pF to VCM
+  alter rl = 1000
+  alter cl = 3.5p
+  ac lin 1 400e6 400e6
+  let lag = -180 / pi * ph(i(vz))
+  if dead eq 1
+    let lag = 180
+  end
+  echo "lag_c3_400_deg = $&lag"
+  ac lin 1 800e6 800e6
+  let lag = -180 / pi * ph(i(vz))
+  if dead eq 1
+    let lag = 180
+  end
+  echo "lag_c3_800_deg = $&lag"
+
+* Z loss at 800 MHz, above the thermal pole, for the node loss lead
+  alter rl = 1e12
+  alter cl = 1e-18
+  alter vy acmag = 0
+  alter vz acmag = 1
+  alter vzlz acmag = 1
+  ac lin 1 800e6 800e6
+  let low = 1 / real(-i(vz))
+  echo "rz_800_ohm = $&low"
+  let low = 1 / real(-i(vzlz))
+  echo "rz_lz_800_ohm = $&low"
+
+* a dead conveyor fails every row
+  if dead eq 1
+    let alpha = 0
+    let gain = 0
+  end
+  let low = 1e6 * 8 * ibv
+  echo "dead = $&dead"
+  echo "ic_ua = $&low"
+  echo "rx_ohm = $&rx"
+  let low = rx * 8 * ibv
+  echo "rx_ic_v = $&low"
+  echo "alpha = $&alpha"
+  echo "beta = $&gain"
+  echo "ry_ohm = $&ry"
+  echo "rz_ohm = $&rz"
+  echo "rz_lz_ohm = $&rz_lz"
+end
+.endc
+.end

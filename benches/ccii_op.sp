@@ -1,0 +1,171 @@
+* ccii_op.sp: ccii operating point at the Ic that gives a target Rx
+* ---------------------------------------------------------------------------
+* The bias is found as in ccii_ac.sp, on the static Rx. X is then left open
+* for the offset, the collector-emitter biases and the bias margins, and
+* held at VCM for the Z error current. benches/ccii_post.tcl picks the
+* largest VCE and the smallest margin from the figures of each device.
+* ---------------------------------------------------------------------------
+
+.param rx_target=502 vcm=1.5 ic_fixed=0
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+* supplies and bias
+vdd   vdd 0 {vdd}
+ib    vdd ibias 40u
+
+* conveyor: X test current, X held at VCM by alter, Z held
+vy    y  0  {vcm}
+ix    0  x  0
+rl    x  xl 1e12
+vxl   xl 0  {vcm}
+vz    z  0  {vcm}
+xdut  vdd 0 y x z ibias ccii
+
+.csparam rxt = {rx_target}
+.csparam icfix = {ic_fixed}
+
+.control
+set noaskquit
+
+* vectors made before the first analysis outlive every plot
+let ibv = 0.3 / rxt / 8
+let ibmax = 4 * ibv
+let ibmin = ibv / 32
+let converged = 0
+let step = 0
+let steps = 12
+let dx = 0
+let rx = 0
+let low = 0
+let level = 0
+let dead = 0
+let offset = 0
+let idd = 0
+let iz = 0
+
+* Ic search on the static Rx, as in ccii_ac.sp
+* a fixed Ic takes one pass and no search
+if icfix > 0
+  let ibv = icfix / 8
+  let steps = 1
+end
+while step < steps
+  alter ib = $&ibv
+  let dx = ibv * 8 / 100
+  let low = -dx
+  alter ix = $&low
+  op
+  let low = v(x)
+  alter ix = $&dx
+  op
+  let rx = (v(x) - low) / (2 * dx)
+  echo "search: step $&step ibias $&ibv rx $&rx"
+  if abs(rx / rxt - 1) < 1e-3 or icfix > 0
+    let converged = 1
+    break
+  end
+  let ibv = ibv * rx / rxt
+  if ibv > ibmax
+    let ibv = ibmax
+  end
+  if ibv < ibmin
+    let ibv = ibmin
+  end
+  let step = step + 1
+end
+if converged eq 0
+  let dead = 1
+end
+
+* X open
+alter ix = 0
+op
+let offset = 1000 * (v(x) - v(y))
+let idd = -1000 * i(vdd)
+
+* collector-emitter and base-collector bias of every HBT member
+let level = v(xdut.d1) - v(xdut.a)
+echo "vce_q1 = $&level"
+let level = v(vdd) - v(xdut.d1)
+echo "vce_d1 = $&level"
+let level = v(xdut.b) - v(xdut.a)
+echo "vce_q2 = $&level"
+let level = v(xdut.d3) - v(xdut.c)
+echo "vce_q3 = $&level"
+let level = v(vdd) - v(xdut.d3)
+echo "vce_d3 = $&level"
+let level = v(x) - v(xdut.c)
+echo "vce_q4 = $&level"
+let level = v(z) - v(xdut.c)
+echo "vce_q5 = $&level"
+let level = v(xdut.pg) - v(xdut.n2)
+echo "vce_qr = $&level"
+let level = v(y) - v(xdut.d1)
+echo "vbc_q1 = $&level"
+let level = v(xdut.b) - v(xdut.d3)
+echo "vbc_q3 = $&level"
+let level = v(x) - v(z)
+echo "vbc_q5 = $&level"
+let level = v(xdut.b) - v(xdut.pg)
+echo "vbc_qr = $&level"
+
+* Vds - Vdsat of every bias device
+let level = @n.xdut.xmr1.nsg13_hv_nmos[vds] - @n.xdut.xmr1.nsg13_hv_nmos[vdss]
+echo "margin_mr1 = $&level"
+let level = @n.xdut.xma_1.nsg13_hv_nmos[vds] - @n.xdut.xma_1.nsg13_hv_nmos[vdss]
+echo "margin_ma_1 = $&level"
+let level = @n.xdut.xma_2.nsg13_hv_nmos[vds] - @n.xdut.xma_2.nsg13_hv_nmos[vdss]
+echo "margin_ma_2 = $&level"
+let level = @n.xdut.xmc_1.nsg13_hv_nmos[vds] - @n.xdut.xmc_1.nsg13_hv_nmos[vdss]
+echo "margin_mc_1 = $&level"
+let level = @n.xdut.xmc_2.nsg13_hv_nmos[vds] - @n.xdut.xmc_2.nsg13_hv_nmos[vdss]
+echo "margin_mc_2 = $&level"
+let level = @n.xdut.xmc_3.nsg13_hv_nmos[vds] - @n.xdut.xmc_3.nsg13_hv_nmos[vdss]
+echo "margin_mc_3 = $&level"
+let level = @n.xdut.xmc_4.nsg13_hv_nmos[vds] - @n.xdut.xmc_4.nsg13_hv_nmos[vdss]
+echo "margin_mc_4 = $&level"
+let level = @n.xdut.xmc_5.nsg13_hv_nmos[vds] - @n.xdut.xmc_5.nsg13_hv_nmos[vdss]
+echo "margin_mc_5 = $&level"
+let level = @n.xdut.xmc_6.nsg13_hv_nmos[vds] - @n.xdut.xmc_6.nsg13_hv_nmos[vdss]
+echo "margin_mc_6 = $&level"
+let level = @n.xdut.xmc_7.nsg13_hv_nmos[vds] - @n.xdut.xmc_7.nsg13_hv_nmos[vdss]
+echo "margin_mc_7 = $&level"
+let level = @n.xdut.xmc_8.nsg13_hv_nmos[vds] - @n.xdut.xmc_8.nsg13_hv_nmos[vdss]
+echo "margin_mc_8 = $&level"
+let level = @n.xdut.xmr2.nsg13_hv_nmos[vds] - @n.xdut.xmr2.nsg13_hv_nmos[vdss]
+echo "margin_mr2 = $&level"
+let level = @n.xdut.xmp.nsg13_hv_pmos[vds] - @n.xdut.xmp.nsg13_hv_pmos[vdss]
+echo "margin_mp = $&level"
+let level = @n.xdut.xmb.nsg13_hv_pmos[vds] - @n.xdut.xmb.nsg13_hv_pmos[vdss]
+echo "margin_mb = $&level"
+let level = @n.xdut.xmx_1.nsg13_hv_pmos[vds] - @n.xdut.xmx_1.nsg13_hv_pmos[vdss]
+echo "margin_mx_1 = $&level"
+let level = @n.xdut.xmx_2.nsg13_hv_pmos[vds] - @n.xdut.xmx_2.nsg13_hv_pmos[vdss]
+echo "margin_mx_2 = $&level"
+let level = @n.xdut.xmz_1.nsg13_hv_pmos[vds] - @n.xdut.xmz_1.nsg13_hv_pmos[vdss]
+echo "margin_mz_1 = $&level"
+let level = @n.xdut.xmz_2.nsg13_hv_pmos[vds] - @n.xdut.xmz_2.nsg13_hv_pmos[vdss]
+echo "margin_mz_2 = $&level"
+
+* Z error current: X held at VCM, positive into Z
+alter rl = 1e-3
+op
+let iz = -1e6 * i(vz)
+
+* a dead conveyor fails every row
+let level = abs(offset)
+if dead eq 1
+  let level = 1000
+end
+echo "dead = $&dead"
+let low = 1e6 * 8 * ibv
+echo "ic_ua = $&low"
+echo "rx_ohm = $&rx"
+echo "offset_mv = $&level"
+echo "offset_signed_mv = $&offset"
+echo "idd_ma = $&idd"
+let low = idd / (1000 * 8 * ibv)
+echo "idd_per_ic = $&low"
+echo "iz_error_ua = $&iz"
+.endc
+.end

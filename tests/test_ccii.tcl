@@ -1,0 +1,273 @@
+# ---------------------------------------------------------------------------
+# test_ccii.tcl
+# Conveyor benches, their search and their post script
+# ---------------------------------------------------------------------------
+
+source [file join $root lib ccii_model.tcl]
+
+set scratch [file join $root build test_ccii]
+file delete -force $scratch
+file mkdir $scratch
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+proc ::test::read_text {path} {
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc ::test::write_text {path text} {
+    file mkdir [file dirname $path]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $path
+}
+
+# "name = value" lines of a log; other lines are skipped
+proc ::test::figures_of {path} {
+    set figures [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# limit of a project row in signoff/qosc.toml
+proc ::test::row_limit {row bound} {
+    variable root
+    set text [read_text [file join $root signoff qosc.toml]]
+    set start [string first "name   = \"$row\"" $text]
+    if {$start < 0} {
+        set start [string first "name    = \"$row\"" $text]
+    }
+    if {$start < 0} {
+        error "row $row not in signoff/qosc.toml"
+    }
+    set block [string range $text $start [expr {[string first {[[} $text $start] - 1}]]
+    if {![regexp "\n$bound +=\\s*(\\S+)" $block -> value]} {
+        error "row $row has no $bound"
+    }
+    return $value
+}
+
+# a log with the value of each NAME replaced
+proc ::test::edited_log {source target changes} {
+    set text [read_text $source]
+    dict for {name value} $changes {
+        if {![regsub -line "^$name = .*$" $text "$name = $value" text]} {
+            error "$source has no $name"
+        }
+    }
+    return [write_text $target $text]
+}
+
+proc ::test::post {mode path {temp 27}} {
+    variable root
+    set saved [array get ::env SIGNOFF_TEMP]
+    if {$temp eq ""} {
+        unset -nocomplain ::env(SIGNOFF_TEMP)
+    } else {
+        set ::env(SIGNOFF_TEMP) $temp
+    }
+    set result [run_command tclsh [file join $root benches ccii_post.tcl] $mode $path]
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+    array set ::env $saved
+    return $result
+}
+
+proc ::test::post_figures {mode path} {
+    lassign [post $mode $path] status output
+    expect {$status == 0} "post $mode failed: $output"
+    set figures [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "unparsed post line '$line'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc ::test::post_refused {mode path fragment {temp 27}} {
+    lassign [post $mode $path $temp] status output
+    expect {$status == 1} "post $mode exit status $status, not 1: $output"
+    expect {[string first $fragment $output] >= 0} "output lacks '$fragment': $output"
+    expect {![regexp -line {^rx_ratio = |^vce_max_v = } $output]} "refusal printed a figure: $output"
+}
+
+# Run a conveyor bench at tt on the given cell text, as signoff would:
+# kit models, the corner's temperature and supply, the cells, the deck.
+proc ::test::bench_run {name deck cells params} {
+    variable root
+    set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set folder [file join $root build test_ccii $name]
+    set body [join [lrange [split [read_text [file join $root benches $deck]] \n] 1 end] \n]
+    set text "* $name\n.lib $kit/cornerMOShv.lib mos_tt\n.lib $kit/cornerHBT.lib hbt_typ\n"
+    append text ".temp 27\n.include cells.spice\n.param vdd=2.5\n"
+    foreach {key value} $params {
+        append text ".param $key=$value\n"
+    }
+    append text [regsub {\.end\s*$} $body ""]
+    foreach {key value} $params {
+        append text ".param $key=$value\n"
+    }
+    append text ".end\n"
+    set deck_path [write_text [file join $root build test_ccii $name.sp] $text]
+    set cells_path [write_text [file join $root build test_ccii $name.cells/cells.spice] $cells]
+    set code [catch {exec $root/benches/run_deck.sh $deck_path $folder $cells_path 2>@1} output]
+    expect {$code == 0} "bench $name failed: $output"
+    return [list [figures $folder/figures] $folder/run.log]
+}
+
+set plain [read_text [file join $root cells ccii.spice]][read_text [file join $root cells ccii_lz.spice]]
+
+# the sinks and the PMOS feed cut from the bias input: no current flows
+set unbiased [regsub -all -line {^(XM(?:A|C)_\d+|XMR2)(\s+\S+\s+)ibias } $plain {\1\2vss }]
+
+# ---------------------------------------------------------------------------
+# Search and dead conveyor
+# ---------------------------------------------------------------------------
+
+case "ccii_op finds the Ic that gives 502 ohm at tt" {
+    lassign [bench_run op_plain ccii_op.sp $plain {rx_target 502}] figures log
+    expect {[dict get $figures dead] == 0} "dead conveyor"
+    set rx [dict get $figures rx_ohm]
+    expect {abs($rx / 502.0 - 1) < 1e-3} "rx_ohm = $rx, not 502"
+}
+
+case "the unbiased test cell cuts every sink and the PMOS feed" {
+    expect {[regexp -all -line {^XM(?:A|C)_\d+\s+\S+\s+vss } $unbiased] == 20} "not every sink is cut"
+    expect {[regexp -all -line {^XMR2\s+\S+\s+vss } $unbiased] == 2} "PMOS feed not cut"
+}
+
+case "ccii_op prints failing numbers for an unbiased conveyor" {
+    lassign [bench_run op_dead ccii_op.sp $unbiased {rx_target 502}] figures log
+    expect {[dict get $figures dead] == 1} "not found dead"
+    expect {[dict get $figures offset_mv] == 1000} "offset_mv = [dict get $figures offset_mv]"
+    set post [post_figures op $log]
+    expect {[dict get $post vce_max_v] == 99} "vce_max_v = [dict get $post vce_max_v]"
+    expect {[dict get $post margin_min_v] == -1} "margin_min_v = [dict get $post margin_min_v]"
+}
+
+case "ccii_ac prints failing numbers for an unbiased conveyor" {
+    lassign [bench_run ac_dead ccii_ac.sp $unbiased {rx_target 502}] figures log
+    expect {[dict get $figures dead] == 1} "not found dead"
+    expect {[dict get $figures alpha] == 0} "alpha = [dict get $figures alpha]"
+    expect {[dict get $figures beta] == 0} "beta = [dict get $figures beta]"
+    foreach name {lag_fol_deg lag_mir_deg lag_fol_400_deg lag_fol_800_deg lag_mir_400_deg
+                  lag_mir_800_deg lag_c3_400_deg lag_c3_800_deg} {
+        expect {[dict get $figures $name] == 180} "$name = [dict get $figures $name]"
+    }
+    expect {[dict get [post_figures ac $log] rx_ratio] == 0} "rx_ratio not 0"
+}
+
+# ---------------------------------------------------------------------------
+# Post script: worst device, both orders
+# ---------------------------------------------------------------------------
+
+set op_log [file join $root tests cases ccii_op_figures.txt]
+set ac_log [file join $root tests cases ccii_ac_figures.txt]
+
+foreach {label changes name value} {
+    "largest VCE first"        {vce_q1 1.61}               vce_max_v    1.61
+    "largest VCE last"         {vce_qr 1.61}               vce_max_v    1.61
+    "larger of two VCE, 1.7 first" {vce_q1 1.7 vce_qr 1.6} vce_max_v    1.7
+    "larger of two VCE, 1.7 last"  {vce_q1 1.6 vce_qr 1.7} vce_max_v    1.7
+    "smallest margin first"    {margin_mr1 0.05}           margin_min_v 0.05
+    "smallest margin last"     {margin_mz_2 0.05}          margin_min_v 0.05
+    "smaller of two margins, 0.04 first" {margin_mr1 0.04 margin_mz_2 0.05} margin_min_v 0.04
+    "smaller of two margins, 0.04 last"  {margin_mr1 0.05 margin_mz_2 0.04} margin_min_v 0.04
+} {
+    case "ccii post picks the $label" {
+        set path [edited_log $op_log [file join $scratch op_[string map {" " _ , ""} $label].log] $changes]
+        set got [dict get [post_figures op $path] $name]
+        expect {$got == $value} "$name = $got, not $value"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Post script: just past each limit
+# ---------------------------------------------------------------------------
+
+case "ccii post prints a VCE just past its row" {
+    set limit [row_limit ccii_vce_max_v max]
+    set path [edited_log $op_log [file join $scratch op_vce_past.log] [list vce_q3 [expr {$limit + 1e-3}]]]
+    set got [dict get [post_figures op $path] vce_max_v]
+    expect {$got > $limit} "vce_max_v = $got meets $limit"
+}
+
+case "ccii post prints a margin just past its row" {
+    set limit [row_limit ccii_margin_v min]
+    set path [edited_log $op_log [file join $scratch op_margin_past.log] [list margin_mx_1 [expr {$limit - 1e-3}]]]
+    set got [dict get [post_figures op $path] margin_min_v]
+    expect {$got < $limit} "margin_min_v = $got meets $limit"
+}
+
+foreach {bound factor} {max 1.0005 min 0.9995} {
+    case "ccii post prints an Rx ratio just past its row's $bound" {
+        set limit [row_limit ccii_rx_ratio $bound]
+        set expression [dict get [post_figures ac $ac_log] rx_expr_ohm]
+        set rx [expr {$expression * $limit * $factor}]
+        set path [edited_log $ac_log [file join $scratch ac_ratio_$bound.log] [list rx_ohm $rx]]
+        set got [dict get [post_figures ac $path] rx_ratio]
+        expect {$bound eq "max" ? $got > $limit : $got < $limit} "rx_ratio = $got meets $limit"
+    }
+}
+
+case "ccii post Rx is the expression at the logged operating point" {
+    set logged [figures_of $ac_log]
+    set op [dict create temp 27]
+    foreach key {ic1 ic2 ic3 ic4 ic5 beta ga gb gc gx gz gr} {
+        dict set op $key [dict get $logged op_$key]
+    }
+    set expected [::felqo::ccii::rx $op]
+    set post [post_figures ac $ac_log]
+    expect {abs([dict get $post rx_expr_ohm] / $expected - 1) < 1e-5} "rx_expr_ohm [dict get $post rx_expr_ohm], not $expected"
+    set ratio [expr {[dict get $logged rx_ohm] / $expected}]
+    expect {abs([dict get $post rx_ratio] / $ratio - 1) < 1e-5} "rx_ratio [dict get $post rx_ratio], not $ratio"
+}
+
+# ---------------------------------------------------------------------------
+# Post script: missing or garbled input
+# ---------------------------------------------------------------------------
+
+case "ccii post refuses a missing log" {
+    post_refused op [file join $scratch absent.log] "cannot read"
+    post_refused ac [file join $scratch absent.log] "cannot read"
+}
+
+case "ccii post refuses a garbled device figure" {
+    set path [edited_log $op_log [file join $scratch op_garbled.log] {margin_mb 0.3.1}]
+    post_refused op $path "margin_mb"
+}
+
+case "ccii post refuses a log without a device figure" {
+    set text [regsub -line {^vce_q4 = .*\n} [read_text $op_log] ""]
+    post_refused op [write_text [file join $scratch op_lacking.log] $text] "no vce_q4"
+}
+
+case "ccii post refuses a garbled operating point" {
+    set path [edited_log $ac_log [file join $scratch ac_garbled.log] {op_ic3 nan}]
+    post_refused ac $path "op_ic3"
+}
+
+case "ccii post refuses a log without an operating point" {
+    set text [regsub -line {^op_gr = .*\n} [read_text $ac_log] ""]
+    post_refused ac [write_text [file join $scratch ac_lacking.log] $text] "no op_gr"
+}
+
+case "ccii post refuses a missing or garbled temperature" {
+    post_refused ac $ac_log "SIGNOFF_TEMP" ""
+    post_refused ac $ac_log "SIGNOFF_TEMP" "warm"
+}
+
+case "ccii post refuses an unknown mode" {
+    post_refused dc $ac_log "usage"
+}
