@@ -130,12 +130,16 @@ budget:
 CHARACTERISE := $(BUILD)/characterise
 SWEEP        := ic_fixed=100e-6,200e-6,300e-6,500e-6,700e-6
 
+# signoff sim exits 1 when a row misses; its last line tells a finished run
+CHARACTERISE_SIM = signoff sim signoff/qosc.toml $(1) > $(CHARACTERISE)/$(2).txt; \
+	tail -1 $(CHARACTERISE)/$(2).txt | grep -q '^Not a sign-off'
+
 characterise:
 	@mkdir -p $(CHARACTERISE)
-	signoff sim signoff/qosc.toml ccii_ac --corner tt --schematic --samples 0 --at $(SWEEP) > $(CHARACTERISE)/ccii_ac_sweep.txt
-	signoff sim signoff/qosc.toml ccii_op --corner tt --schematic --samples 0 --at $(SWEEP) > $(CHARACTERISE)/ccii_op_sweep.txt
-	signoff sim signoff/qosc.toml ccii_ac --schematic > $(CHARACTERISE)/ccii_ac.txt
-	signoff sim signoff/qosc.toml ccii_op --schematic > $(CHARACTERISE)/ccii_op.txt
+	$(call CHARACTERISE_SIM,ccii_ac --corner tt --schematic --samples 0 --at $(SWEEP),ccii_ac_sweep)
+	$(call CHARACTERISE_SIM,ccii_op --corner tt --schematic --samples 0 --at $(SWEEP),ccii_op_sweep)
+	$(call CHARACTERISE_SIM,ccii_ac --schematic,ccii_ac)
+	$(call CHARACTERISE_SIM,ccii_op --schematic,ccii_op)
 
 clean:
 	rm -rf $(BUILD)
