@@ -130,16 +130,18 @@ budget:
 CHARACTERISE := $(BUILD)/characterise
 SWEEP        := ic_fixed=100e-6,200e-6,300e-6,500e-6,700e-6
 
-# signoff sim exits 1 when a row misses; its last line tells a finished run
-CHARACTERISE_SIM = signoff sim signoff/qosc.toml $(1) > $(CHARACTERISE)/$(2).txt; \
-	tail -1 $(CHARACTERISE)/$(2).txt | grep -q '^Not a sign-off'
+# signoff sim exits 1 when a row misses; its last line tells a finished run.
+# Each run's folders (run.log, post.log) are kept beside its summary.
+CHARACTERISE_SIM = signoff sim signoff/qosc.toml $(1) $(2) > $(CHARACTERISE)/$(3).txt; \
+	tail -1 $(CHARACTERISE)/$(3).txt | grep -q '^Not a sign-off' && \
+	rm -rf $(CHARACTERISE)/$(3) && cp -r $(BUILD)/signoff/qosc.sim.$(1)/spec/$(1) $(CHARACTERISE)/$(3)
 
 characterise:
 	@mkdir -p $(CHARACTERISE)
-	$(call CHARACTERISE_SIM,ccii_ac --corner tt --schematic --samples 0 --at $(SWEEP),ccii_ac_sweep)
-	$(call CHARACTERISE_SIM,ccii_op --corner tt --schematic --samples 0 --at $(SWEEP),ccii_op_sweep)
-	$(call CHARACTERISE_SIM,ccii_ac --schematic,ccii_ac)
-	$(call CHARACTERISE_SIM,ccii_op --schematic,ccii_op)
+	$(call CHARACTERISE_SIM,ccii_ac,--corner tt --schematic --samples 0 --at $(SWEEP),ccii_ac_sweep)
+	$(call CHARACTERISE_SIM,ccii_op,--corner tt --schematic --samples 0 --at $(SWEEP),ccii_op_sweep)
+	$(call CHARACTERISE_SIM,ccii_ac,--schematic,ccii_ac)
+	$(call CHARACTERISE_SIM,ccii_op,--schematic,ccii_op)
 
 clean:
 	rm -rf $(BUILD)
