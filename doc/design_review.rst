@@ -33,12 +33,12 @@ yet, the row names its entry in ``signoff/pending``.
      - The V1-to-V5 path lags by at least 2.8°, and the reserve conductance added lag.
      - blocks the 3° row
      - Signed phase budget, lead conductance G5 scaled with ITUNE, small and equal X-node capacitance.
-     - Not built yet: ``iq`` bench and a ``ccii`` AC bench (``qosc:spec:iq_phase_deg``, ``felqo:check:small_signal``).
+     - Partly built: ``ccii_ac`` prints the follower and mirror lags of the ``ccii`` schematic at 400 and 800 MHz at each corner's own Ic for both band points (``doc/ccii.rst``, sections 7 and 8), against the stretch rows ``ccii_follower_lag_deg`` and ``ccii_mirror_lag_deg``, which it misses (``felqo:spec:ccii_follower_lag_deg``, ``felqo:spec:ccii_mirror_lag_deg``). Not built yet: the ``iq`` bench and the extracted conveyor (``qosc:spec:iq_phase_deg``, ``felqo:check:small_signal``).
    * - R4
      - A resistor collector drop gives VCE1 = 2.01 V at minimum ITUNE, or VBC = +0.64 V on Q3.
      - blocks the VCE rule
      - Q1 and Q3 return through NPN diodes of their own size and current.
-     - Not built yet: the ``op`` bench (``qosc:spec:vce_max_v``). The study deck ``ccii_offset`` already returns Q3 through diodes and gives VCE3 = 0.90 V at tt.
+     - Built in ``cells/ccii.spice``. ``ccii_op`` prints the collector-emitter and forward base-collector bias of every HBT member, and the row ``ccii_vce_max_v`` holds the schematic at three corners and both band points: worst 1.250 V at fast_cold (``make characterise`` on 735cf1a). Not built yet: the oscillator's ``op`` bench at both ITUNE ends (``qosc:spec:vce_max_v``) and the conveyor layout (``qosc:spec:ccii_vce_max_v``).
    * - R5
      - A Vbe-referenced VCM_Y rises above 1.75 V when cold, at 2.25 V.
      - degrades a row at a crossing
@@ -58,7 +58,7 @@ yet, the row names its entry in ``signoff/pending``.
      - About 340 transients would run 3 to 10 times past 60 minutes on two cores.
      - blocks the CI limit
      - About 130 transients, kicks in place of ramps, one timed run of each bench.
-     - Partly: ``doc/run_budget.rst`` records the build and the layout checks. The bench times are not measured yet, because no block bench exists.
+     - Partly: ``doc/run_budget.rst`` records the build, the layout checks and the conveyor benches. The block bench times are not measured yet, because no block bench exists.
    * - R9
      - Node 5 leads node 1, so a bench measuring from node 1 to node 5 reads 270°.
      - minor
@@ -68,7 +68,112 @@ yet, the row names its entry in ``signoff/pending``.
      - 20 to 30 fF on the inner nodes gave −13.8° per conveyor and outputs 75° apart.
      - blocks the 3° row
      - A branch at Ic/4 a side in the V1-to-V5 path, bias devices sized for about 6 fF.
-     - Not built yet: ``ccii`` AC bench before and after extraction (``felqo:cell:ccii``). The ``mos_row`` leaf that the bias rows will use puts each unit's drain between its two fingers, so a unit has one drain diffusion of 0.38 um by w/2.
+     - Partly built: the ``ccii`` schematic runs the A branch at Ic/4 and ``ccii_ac`` prints the Vy-to-Vx and Ix-to-Iz phase at 400 and 800 MHz at every corner (``doc/ccii.rst``, section 8). Not built yet: the same bench after extraction (``felqo:cell:ccii``, ``felqo:check:small_signal``). The ``mos_row`` leaf that the bias rows will use puts each unit's drain between its two fingers, so a unit has one drain diffusion of 0.38 um by w/2.
+   * - R11
+     - Real HV MOS bias doubles the conveyor lag, so the V1-to-V5 path lags 8° to 11° and a fixed lead leaves about ±2.5° over corners.
+     - blocks the 3° row
+     - Per-conveyor targets of 3° (follower) and 1.5° (mirror) at 800 MHz, met by gate-line filtering, denser units and small drain capacitance; a quadrature-error loop as the fallback.
+     - Partly built: stretch rows ``ccii_follower_lag_deg`` and ``ccii_mirror_lag_deg`` on the schematic at three corners, missed at 8.7° to 10.6° and 3.4° to 4.4° (``felqo:spec:ccii_follower_lag_deg``, ``felqo:spec:ccii_mirror_lag_deg``). The levers belong to the path lag study, not built yet.
+   * - R12
+     - At VCM = 1.60 V the X and Z sources keep only 0.195 V at slow_hot and 2.25 V.
+     - degrades swing and the slow corner
+     - VCM_Y centred at 1.50 V.
+     - Built: ``ccii_op`` prints Vds − Vdsat of every bias unit at VCM = 1.50 V, and the row ``ccii_margin_v`` (at least 0.1 V) holds the schematic: worst 0.369 V on the PMOS sources at slow_hot and 800 MHz (``make characterise`` on 735cf1a). The layout item stands in ``qosc:spec:ccii_margin_v``.
+   * - R13
+     - The NMOS that feeds the PMOS reference runs 0.6 to 0.8 V above the sinks' drain bias, so every source runs 9% to 20% high and the offset reaches +10 to +18 mV.
+     - degrades the output DC level rule
+     - Every reference branch at the drain bias of the devices that it sets, or cascoded.
+     - Built: the PMOS feed MR2 draws through QR, a unit follower from B, so it sits at the sinks' drain bias at every corner (``doc/ccii.rst``, section 1). Row ``ccii_offset_mv`` holds the schematic: worst 2.84 mV at slow_hot (``make characterise`` on 735cf1a). The 40-sample row ``ccii_offset_mc_mv`` is missed (``qosc:spec:ccii_offset_mc_mv/schematic``).
+   * - R14
+     - The lags were read at 700 µA, but the 800 MHz point needs 269 to 525 µA, where the path lags about 16° and up to 19.6° at the MIM crossings.
+     - blocks the 3° row at the crossings
+     - Lags tabulated at each corner's own band-edge current and at the crossings.
+     - Partly built: every conveyor row runs at Rx = 1004 Ω and 502 Ω, with the bench finding each corner's own Ic (167 to 564 µA). Not built yet: the MIM crossings and the path lag (``felqo:study:crossings``).
+   * - R15
+     - With short Z sources the node-5 loss lead moves from 0.19° to 1.3° over corners.
+     - degrades the 3° row
+     - Long-channel Z sources wherever Z lands on node 1 or node 5.
+     - Built: cell ``ccii_lz`` with a Z source of twice the unit's length. ``ccii_ac`` prints Rz of both cells, static and at 800 MHz: the lead at 800 MHz on 0.12 pF stays within ±0.21° for ``ccii_lz`` and 0.28° to 0.74° for ``ccii`` (``doc/ccii.rst``, section 8). Not built yet: the ``iq`` bench.
+   * - R16
+     - A CCII3 lag of 7° puts the steady R4/R2 near 0.75, below the amplitude loop's floor of 0.8.
+     - blocks the amplitude row at fast_cold
+     - The loop reaches down to R4/R2 = 0.5; CCII3's lag with the VCM_X return is measured.
+     - Built: ``ccii_ac`` prints the phase of the Z current per Vy with X returned through 1 kΩ and 3.5 pF, 2.5° to 4.5° at the band points (``doc/ccii.rst``, section 8). Not built yet: the oscillator's ``op`` bench and the amplitude loop (``felqo:cell:qosc``).
+   * - R17
+     - A Gilbert-cell quadrature detector at 25 mV moves its null by 2.5° for each 1% of load mismatch.
+     - degrades the fallback
+     - Chopped multiplier or matched gain stages, reviewed before it is built.
+     - Not built: a fallback only.
+   * - R18
+     - A single-unit Q4 leaves the output mirror without a common centroid and spoils the halving fault.
+     - degrades the centroid invariant and the fault gate
+     - Q4 and Q5 of two units each; density taken on Q3.
+     - Partly built: ``ccii`` holds Q4 and Q5 as two units each, and ``hbt_mirror`` tiles them about one centroid. Not built yet: the conveyor layout and the halving fault (``felqo:cell:ccii``, ``felqo:fault:halve_ccii3_mirror``).
+   * - R19
+     - The per-conveyor lags overstate the I/Q error twofold, and a low-current G5 carries its own offset into node 5.
+     - blocks the 3° row through G5
+     - The path lag (4° or less) is the figure designed to; G5 with its offset nulled, near the path conveyors' density.
+     - Not built yet: the path bench and the ``iq`` bench (``felqo:cell:qosc``).
+   * - R20
+     - Mismatch turns Z error currents into X currents, spreads f0, the I/Q error and the amplitude ratio.
+     - blocks the Monte Carlo rows
+     - DC servos, loop devices sized for 5 mV over 40 samples, more output-mirror units.
+     - Partly built: ``ccii_op`` prints the Z error current, σ 5.2 µA at 400 MHz and 10.4 µA at 800 MHz over 40 samples (``doc/ccii.rst``, section 9), and the offset row over 40 samples is missed at 11.9 mV (``qosc:spec:ccii_offset_mc_mv/schematic``). Not built yet: the servos and the ``iq`` rows.
+   * - R21
+     - Servos on the same node close an undamped second loop through the cross gains.
+     - blocks the phase and amplitude rows
+     - Cross-paired servos, a DC-gain bench and a servo transient.
+     - Not built yet (``felqo:cell:qosc``).
+   * - R22
+     - CCII3's long-channel Z source cannot carry the node-1 trim of up to 77 µA.
+     - degrades the worst samples
+     - A separate two-way trim scaled from ITUNE.
+     - Not built yet (``felqo:cell:qosc``).
+   * - R23
+     - A slow servo takes 40 ns or more, and growth from noise is lost in 7 of 40 samples.
+     - degrades the stretch yield row
+     - A fast start mode and parallel units where they cost no lag.
+     - Not built yet (``felqo:spec:startup_yield``).
+   * - R24
+     - An rppd and MIM low-pass on node 5 adds a lead of 0.95° to 1.9°.
+     - degrades the 3° row at 400 MHz
+     - Sense through a high-impedance HBT pair and filter after it.
+     - Not built yet (``felqo:cell:qosc``).
+   * - R25
+     - The amplitude ratio follows the mirror gains, which no DC servo trims; two-plus-two mirrors give 0.72 dB σ.
+     - blocks the Monte Carlo amplitude row
+     - Parallel units where they cost no lag; α σ tabulated against mirror lag before the counts are fixed.
+     - Partly built: row ``ccii_alpha_mc`` over 40 samples, missed with σ 0.098 and a worst of 0.790 for the two-unit mirror (``qosc:spec:ccii_alpha_mc/schematic``). Not built yet: the table against lag, which is the path lag study's.
+   * - R26
+     - With the servos the amplitude ratio still misses 1 dB in 4 to 7 of 40 samples.
+     - blocks the Monte Carlo amplitude row
+     - Left as the oscillator's open design question, with candidates weighed in the plan.
+     - Not built yet (``qosc:spec:iq_amplitude_mc_db``).
+   * - R27
+     - A balance trim on CCII3 moves f and so shifts the I/Q phase.
+     - blocks the 3° row
+     - G5 biased from CCII3's branch, or a frequency-neutral trim.
+     - Not built yet (``qosc:spec:iq_phase_mc_deg``).
+   * - R28
+     - Trimmed parts need about 6.7:1 of ITUNE, beyond the planned range.
+     - blocks the tuning rows on trimmed parts
+     - Size ITUNE from the trimmed spread or trim without moving f.
+     - Not built yet (``qosc:spec:tune_high_mhz``).
+   * - R29
+     - A widened ITUNE maximum draws 5.9 to 6.7 mA.
+     - blocks the 6 mA row
+     - A frequency-neutral trim, or 4.9 mA at the 800 MHz point.
+     - Not built yet (``qosc:spec:idd_ma``). The conveyor draws 1.47 to 1.50 times Ic, 0.83 mA at slow_hot and 800 MHz (``doc/ccii.rst``, section 10).
+   * - R30
+     - A unit-HBT squarer at 25 mV reads about 1.5 dB of its own mismatch.
+     - blocks the Monte Carlo amplitude row
+     - Gain ahead of detection, swapped chains, 40-seed detector run.
+     - Not built yet (``felqo:cell:qosc``).
+   * - R31
+     - A fast servo start mode adds growth at f0 and steps the amplitude loop when it ends.
+     - blocks the 50 ns row
+     - The start mode fades, and normal-mode unity gain stays below f0/1000.
+     - Not built yet (``qosc:spec:startup_ns``).
 
 2 Second review of the plan
 ===========================
@@ -96,7 +201,7 @@ written into ``doc/bench_plan.rst``.
      - With Q3 at twice the density of Q4 the loop offset is about −18 mV. Z2 carries no DC, so the offset sets the output DC levels. By the node currents of the case (not simulated here) OUTI sits about 51 mV above VCM_Y, beyond its 25 mV swing.
      - blocks the output levels and the envelope sensing
      - Q3 of four units, so that Q3 and Q4 run at equal density. Envelope detector coupled through capacitors. The ``op`` bench prints both output DC levels against a limit.
-     - Run ``make study``, deck ``ccii_offset`` (27 °C, Ic = 300 µA, ideal bias): loop offset −19.6 mV with Q3 of two units against a hand −Vt·ln 2 = −17.9 mV, and −0.19 mV with four units. Test ``ccii_offset study agrees with -Vt ln 2``. The block rule is not built yet (``felqo:case:outi_dc_level``).
+     - Run ``make study``, deck ``ccii_offset`` (27 °C, Ic = 300 µA, ideal bias): loop offset −19.6 mV with Q3 of two units against a hand −Vt·ln 2 = −17.9 mV, and −0.19 mV with four units. Test ``ccii_offset study agrees with -Vt ln 2``. ``cells/ccii.spice`` draws Q3 and its diode with four units each, and row ``ccii_offset_mv`` holds it to 5 mV (``doc/ccii.rst``). The block rule is not built yet (``felqo:case:outi_dc_level``).
    * - S3
      - A dead oscillator prints ``f_low_mhz`` = 0, which passes the row with a maximum of 400 MHz.
      - blocks the tuning rows
@@ -149,3 +254,35 @@ fix or the reason for none, and what covers it.
      - degrades a MIM array whose members carry different signals
      - Shielded bands: a tie track follows every member track, and the vss exit lies between the ca and cb exits. The extracted coupling fell to 1.9 fF, and the array grew from 406.35 to 436.92 um².
      - Test ``mim_array runs no two member nets on neighbouring tracks``; the extracted netlist of ``mim_array`` in every ``signoff run``, on which no limit is set.
+
+4 Findings of the conveyor work
+===============================
+
+The cases below were found while the conveyor schematic and its benches
+were built. Each row gives what failed, its severity, the fix or the reason
+for none, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ngspice's AC analysis of the self-heating npn13G2 gives the thermal term with the wrong sign: one unit at 72 µA shows a static output conductance of 2.70 µS and an AC one of −1.41 µS at 1 Hz.
+     - blocks the 1 MHz figures
+     - The 1 MHz figures come from two operating points, which is valid because a unit's thermal pole lies near 34 MHz. The lags come from AC analyses at 400 MHz and above.
+     - Study deck ``benches/study/hbt_thermal_ac.sp`` (``make study``), which shows both slopes with self-heating on and off.
+   * - C2
+     - The follower QR that runs the PMOS feed at the sinks' drain bias also carries the B signal into the PMOS gate line through MR2's output conductance, so the X and Z sources move with Vy by 2·gr (0.5% of 1/Rx at tt and 502 Ω).
+     - degrades the gain and the Z current
+     - None yet: the coupling is counted in the gain and Ry expressions (gr), and filtering the base of QR is a lever of the path lag study.
+     - Test ``ccii gain and Ry with the reference feed conductance by hand``; ``doc/ccii.rst``, section 11.
+   * - C3
+     - A dead conveyor leaves its emitter nodes floating, and the operating points after the search found no solution, which would void the run rather than fail the rows.
+     - degrades the dead-conveyor rule
+     - ``ccii_ac`` runs nothing after a failed search and prints α 0, gain 0 and every lag 180°; the post prints VCE 99 V and margin −1 V.
+     - Tests ``ccii_op prints failing numbers for an unbiased conveyor`` and ``ccii_ac prints failing numbers for an unbiased conveyor``.

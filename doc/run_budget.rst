@@ -101,3 +101,34 @@ The whole runs are given in the following table.
 No bench of the oscillator exists yet, so the transient budget of the plan
 (about 130 runs of about 30 s each) is not measured. It is the open part of
 finding R8 in ``doc/design_review.rst``.
+
+5 Conveyor benches
+==================
+
+The conveyor benches ``ccii_op`` and ``ccii_ac`` run on the ``ccii``
+schematic at both band points (1004 Ω and 502 Ω), each with its own search
+for Ic. The times below are wall times of ``signoff sim signoff/qosc.toml
+BENCH --corner CORNER --schematic --samples 0`` under ``taskset -c 0`` on
+commit 735cf1a, so each holds two runs and the start of ``signoff``, about
+0.6 s (the ``mirror`` bench alone took 0.70 s). They are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - slow_hot (s)
+     - fast_cold (s)
+   * - ``ccii_op``, two runs
+     - 1.56
+     - 2.06
+     - 1.48
+   * - ``ccii_ac``, two runs
+     - 4.73
+     - 9.57
+     - 3.92
+
+The sign-off runs each bench 86 times: three corners at two points, and 40
+mismatch samples at tt at two points. ``signoff run signoff/qosc.toml
+--only spec`` took 130 s under ``taskset -c 0,1`` on commit 735cf1a.

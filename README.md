@@ -25,8 +25,9 @@ Then `make` builds every view and `make test` passes the tests:
 
 `.ci/run` does the same on a clean clone, with an empty HOME, and prints the
 open items of `signoff/pending`. `make checks` runs the own layout checks
-alone, and `make budget` measures the run times that `doc/run_budget.rst`
-records.
+alone, `make budget` measures the run times that `doc/run_budget.rst`
+records, and `make characterise` runs the conveyor benches that
+`doc/ccii.rst` reports (into `build/characterise/`).
 
 ## 2 Tools
 
@@ -56,9 +57,10 @@ on this machine, so none is replaced.
 
 | Folder | Contents |
 |---|---|
-| `lib/` | the Tcl package `felqo` (descriptions, plans, the leaves `leaf_hbt`, `leaf_mos`, `leaf_mim` and `leaf_rppd`, tiler, netlist writer), the PCell script and the build steps |
+| `lib/` | the Tcl package `felqo` (descriptions, plans, the leaves `leaf_hbt`, `leaf_mos`, `leaf_mim` and `leaf_rppd`, tiler, netlist writer), the conveyor expressions `ccii_model.tcl`, the PCell script and the build steps |
+| `cells/` | hand-written schematics of the circuit cells: the conveyors `ccii` and `ccii_lz` |
 | `structures/` | one description for each matched structure |
-| `benches/` | ngspice decks; `benches/study/` and `benches/matching/` hold decks with ideal bias that no block signs off |
+| `benches/` | ngspice decks and their post scripts (`ccii_op`, `ccii_ac`, `ccii_post.tcl`); `benches/study/` and `benches/matching/` hold decks that no block signs off |
 | `checks/` | own layout checks: centroid, guard ring, LU.b, wide-metal spacing |
 | `signoff/` | `qosc.toml`, the locked `qosc.limits.toml`, and `pending` |
 | `tests/` | `run.tcl`, the test files, `cases/` (inputs written here), `faults/` (planted patches) and `misses` |
@@ -71,6 +73,7 @@ by its own PCell at every build.
 
 - `doc/library.rst`: leaf cells, tiler and the tilings with their areas.
 - `doc/checks.rst`: the own layout checks, their planted cases, the faults and the gradient bench.
+- `doc/ccii.rst`: the conveyor datasheet: circuit, expressions, benches, rows and characterisation.
 - `doc/design_review.rst`: the review findings and what covers each.
 - `doc/bench_plan.rst`: rules fixed for the benches and the conveyor to come.
 - `doc/run_budget.rst`: measured build and check times.
