@@ -57,13 +57,14 @@ let level = 0
 let lag = 0
 let dead = 0
 
-* Ic search on the static Rx: Rx*Ic is nearly constant, so the bias is
-* scaled by Rx/target, within 1/32 to 4 times the first guess
 * a fixed Ic takes one pass and no search
 if icfix > 0
   let ibv = icfix / 8
   let steps = 1
 end
+
+* Ic search on the static Rx: Rx*Ic is nearly constant, so the bias is
+* scaled by Rx/target, within 1/32 to 4 times the first guess
 while step < steps
   alter ib = $&ibv
   let dx = ibv * 8 / 100

@@ -43,12 +43,13 @@ let offset = 0
 let idd = 0
 let iz = 0
 
-* Ic search on the static Rx, as in ccii_ac.sp
 * a fixed Ic takes one pass and no search
 if icfix > 0
   let ibv = icfix / 8
   let steps = 1
 end
+
+* Ic search on the static Rx, as in ccii_ac.sp
 while step < steps
   alter ib = $&ibv
   let dx = ibv * 8 / 100
