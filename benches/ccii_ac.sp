@@ -1,7 +1,7 @@
 * ccii_ac.sp: ccii small-signal figures and lags at the Ic that gives a target Rx
 * ---------------------------------------------------------------------------
 * Static figures (Rx, alpha, beta, Ry, Rz) come from two operating points.
-* The HBT thermal pole lies near 34 MHz, so the static slope is the 1 MHz
+* The HBT thermal pole lies near 33 MHz, so the static slope is the 1 MHz
 * figure; ngspice's AC analysis of the self-heating npn13G2 gives the
 * thermal term with the wrong sign (benches/study/hbt_thermal_ac.sp).
 * Lags come from AC analyses at 400 MHz, 800 MHz and the band frequency

@@ -78,95 +78,139 @@ if converged eq 0
   let dead = 1
 end
 
-* X open
-alter ix = 0
-op
-let offset = 1000 * (v(x) - v(y))
-let idd = -1000 * i(vdd)
+* X open; an offset beyond 100 mV marks a conveyor that is biased but
+* not working, such as one whose devices saturate
+if dead eq 0
+  alter ix = 0
+  op
+  let offset = 1000 * (v(x) - v(y))
+  let idd = -1000 * i(vdd)
+  if abs(offset) > 100
+    let dead = 1
+  end
+end
 
+* a dead conveyor runs nothing more and fails every row
+if dead eq 1
+  echo "dead = 1"
+  echo "ic_ua = 0"
+  echo "rx_ohm = $&rx"
+  echo "offset_mv = 1000"
+  echo "offset_signed_mv = 1000"
+  echo "idd_ma = 0"
+  echo "idd_per_ic = 0"
+  echo "iz_error_ua = 0"
+  echo "vce_q1 = 99"
+  echo "vce_d1 = 99"
+  echo "vce_q2 = 99"
+  echo "vce_q3 = 99"
+  echo "vce_d3 = 99"
+  echo "vce_q4 = 99"
+  echo "vce_q5 = 99"
+  echo "vce_qr = 99"
+  echo "vbc_q1 = 0"
+  echo "vbc_q3 = 0"
+  echo "vbc_q5 = 0"
+  echo "vbc_qr = 0"
+  echo "margin_mr1 = -1"
+  echo "margin_ma_1 = -1"
+  echo "margin_ma_2 = -1"
+  echo "margin_mc_1 = -1"
+  echo "margin_mc_2 = -1"
+  echo "margin_mc_3 = -1"
+  echo "margin_mc_4 = -1"
+  echo "margin_mc_5 = -1"
+  echo "margin_mc_6 = -1"
+  echo "margin_mc_7 = -1"
+  echo "margin_mc_8 = -1"
+  echo "margin_mr2 = -1"
+  echo "margin_mp = -1"
+  echo "margin_mb = -1"
+  echo "margin_mx_1 = -1"
+  echo "margin_mx_2 = -1"
+  echo "margin_mz_1 = -1"
+  echo "margin_mz_2 = -1"
+else
 * collector-emitter and base-collector bias of every HBT member
-let level = v(xdut.d1) - v(xdut.a)
-echo "vce_q1 = $&level"
-let level = v(vdd) - v(xdut.d1)
-echo "vce_d1 = $&level"
-let level = v(xdut.b) - v(xdut.a)
-echo "vce_q2 = $&level"
-let level = v(xdut.d3) - v(xdut.c)
-echo "vce_q3 = $&level"
-let level = v(vdd) - v(xdut.d3)
-echo "vce_d3 = $&level"
-let level = v(x) - v(xdut.c)
-echo "vce_q4 = $&level"
-let level = v(z) - v(xdut.c)
-echo "vce_q5 = $&level"
-let level = v(xdut.pg) - v(xdut.n2)
-echo "vce_qr = $&level"
-let level = v(y) - v(xdut.d1)
-echo "vbc_q1 = $&level"
-let level = v(xdut.b) - v(xdut.d3)
-echo "vbc_q3 = $&level"
-let level = v(x) - v(z)
-echo "vbc_q5 = $&level"
-let level = v(xdut.b) - v(xdut.pg)
-echo "vbc_qr = $&level"
+  let level = v(xdut.d1) - v(xdut.a)
+  echo "vce_q1 = $&level"
+  let level = v(vdd) - v(xdut.d1)
+  echo "vce_d1 = $&level"
+  let level = v(xdut.b) - v(xdut.a)
+  echo "vce_q2 = $&level"
+  let level = v(xdut.d3) - v(xdut.c)
+  echo "vce_q3 = $&level"
+  let level = v(vdd) - v(xdut.d3)
+  echo "vce_d3 = $&level"
+  let level = v(x) - v(xdut.c)
+  echo "vce_q4 = $&level"
+  let level = v(z) - v(xdut.c)
+  echo "vce_q5 = $&level"
+  let level = v(xdut.pg) - v(xdut.n2)
+  echo "vce_qr = $&level"
+  let level = v(y) - v(xdut.d1)
+  echo "vbc_q1 = $&level"
+  let level = v(xdut.b) - v(xdut.d3)
+  echo "vbc_q3 = $&level"
+  let level = v(x) - v(z)
+  echo "vbc_q5 = $&level"
+  let level = v(xdut.b) - v(xdut.pg)
+  echo "vbc_qr = $&level"
 
 * Vds - Vdsat of every bias device
-let level = @n.xdut.xmr1.nsg13_hv_nmos[vds] - @n.xdut.xmr1.nsg13_hv_nmos[vdss]
-echo "margin_mr1 = $&level"
-let level = @n.xdut.xma_1.nsg13_hv_nmos[vds] - @n.xdut.xma_1.nsg13_hv_nmos[vdss]
-echo "margin_ma_1 = $&level"
-let level = @n.xdut.xma_2.nsg13_hv_nmos[vds] - @n.xdut.xma_2.nsg13_hv_nmos[vdss]
-echo "margin_ma_2 = $&level"
-let level = @n.xdut.xmc_1.nsg13_hv_nmos[vds] - @n.xdut.xmc_1.nsg13_hv_nmos[vdss]
-echo "margin_mc_1 = $&level"
-let level = @n.xdut.xmc_2.nsg13_hv_nmos[vds] - @n.xdut.xmc_2.nsg13_hv_nmos[vdss]
-echo "margin_mc_2 = $&level"
-let level = @n.xdut.xmc_3.nsg13_hv_nmos[vds] - @n.xdut.xmc_3.nsg13_hv_nmos[vdss]
-echo "margin_mc_3 = $&level"
-let level = @n.xdut.xmc_4.nsg13_hv_nmos[vds] - @n.xdut.xmc_4.nsg13_hv_nmos[vdss]
-echo "margin_mc_4 = $&level"
-let level = @n.xdut.xmc_5.nsg13_hv_nmos[vds] - @n.xdut.xmc_5.nsg13_hv_nmos[vdss]
-echo "margin_mc_5 = $&level"
-let level = @n.xdut.xmc_6.nsg13_hv_nmos[vds] - @n.xdut.xmc_6.nsg13_hv_nmos[vdss]
-echo "margin_mc_6 = $&level"
-let level = @n.xdut.xmc_7.nsg13_hv_nmos[vds] - @n.xdut.xmc_7.nsg13_hv_nmos[vdss]
-echo "margin_mc_7 = $&level"
-let level = @n.xdut.xmc_8.nsg13_hv_nmos[vds] - @n.xdut.xmc_8.nsg13_hv_nmos[vdss]
-echo "margin_mc_8 = $&level"
-let level = @n.xdut.xmr2.nsg13_hv_nmos[vds] - @n.xdut.xmr2.nsg13_hv_nmos[vdss]
-echo "margin_mr2 = $&level"
-let level = @n.xdut.xmp.nsg13_hv_pmos[vds] - @n.xdut.xmp.nsg13_hv_pmos[vdss]
-echo "margin_mp = $&level"
-let level = @n.xdut.xmb.nsg13_hv_pmos[vds] - @n.xdut.xmb.nsg13_hv_pmos[vdss]
-echo "margin_mb = $&level"
-let level = @n.xdut.xmx_1.nsg13_hv_pmos[vds] - @n.xdut.xmx_1.nsg13_hv_pmos[vdss]
-echo "margin_mx_1 = $&level"
-let level = @n.xdut.xmx_2.nsg13_hv_pmos[vds] - @n.xdut.xmx_2.nsg13_hv_pmos[vdss]
-echo "margin_mx_2 = $&level"
-let level = @n.xdut.xmz_1.nsg13_hv_pmos[vds] - @n.xdut.xmz_1.nsg13_hv_pmos[vdss]
-echo "margin_mz_1 = $&level"
-let level = @n.xdut.xmz_2.nsg13_hv_pmos[vds] - @n.xdut.xmz_2.nsg13_hv_pmos[vdss]
-echo "margin_mz_2 = $&level"
+  let level = @n.xdut.xmr1.nsg13_hv_nmos[vds] - @n.xdut.xmr1.nsg13_hv_nmos[vdss]
+  echo "margin_mr1 = $&level"
+  let level = @n.xdut.xma_1.nsg13_hv_nmos[vds] - @n.xdut.xma_1.nsg13_hv_nmos[vdss]
+  echo "margin_ma_1 = $&level"
+  let level = @n.xdut.xma_2.nsg13_hv_nmos[vds] - @n.xdut.xma_2.nsg13_hv_nmos[vdss]
+  echo "margin_ma_2 = $&level"
+  let level = @n.xdut.xmc_1.nsg13_hv_nmos[vds] - @n.xdut.xmc_1.nsg13_hv_nmos[vdss]
+  echo "margin_mc_1 = $&level"
+  let level = @n.xdut.xmc_2.nsg13_hv_nmos[vds] - @n.xdut.xmc_2.nsg13_hv_nmos[vdss]
+  echo "margin_mc_2 = $&level"
+  let level = @n.xdut.xmc_3.nsg13_hv_nmos[vds] - @n.xdut.xmc_3.nsg13_hv_nmos[vdss]
+  echo "margin_mc_3 = $&level"
+  let level = @n.xdut.xmc_4.nsg13_hv_nmos[vds] - @n.xdut.xmc_4.nsg13_hv_nmos[vdss]
+  echo "margin_mc_4 = $&level"
+  let level = @n.xdut.xmc_5.nsg13_hv_nmos[vds] - @n.xdut.xmc_5.nsg13_hv_nmos[vdss]
+  echo "margin_mc_5 = $&level"
+  let level = @n.xdut.xmc_6.nsg13_hv_nmos[vds] - @n.xdut.xmc_6.nsg13_hv_nmos[vdss]
+  echo "margin_mc_6 = $&level"
+  let level = @n.xdut.xmc_7.nsg13_hv_nmos[vds] - @n.xdut.xmc_7.nsg13_hv_nmos[vdss]
+  echo "margin_mc_7 = $&level"
+  let level = @n.xdut.xmc_8.nsg13_hv_nmos[vds] - @n.xdut.xmc_8.nsg13_hv_nmos[vdss]
+  echo "margin_mc_8 = $&level"
+  let level = @n.xdut.xmr2.nsg13_hv_nmos[vds] - @n.xdut.xmr2.nsg13_hv_nmos[vdss]
+  echo "margin_mr2 = $&level"
+  let level = @n.xdut.xmp.nsg13_hv_pmos[vds] - @n.xdut.xmp.nsg13_hv_pmos[vdss]
+  echo "margin_mp = $&level"
+  let level = @n.xdut.xmb.nsg13_hv_pmos[vds] - @n.xdut.xmb.nsg13_hv_pmos[vdss]
+  echo "margin_mb = $&level"
+  let level = @n.xdut.xmx_1.nsg13_hv_pmos[vds] - @n.xdut.xmx_1.nsg13_hv_pmos[vdss]
+  echo "margin_mx_1 = $&level"
+  let level = @n.xdut.xmx_2.nsg13_hv_pmos[vds] - @n.xdut.xmx_2.nsg13_hv_pmos[vdss]
+  echo "margin_mx_2 = $&level"
+  let level = @n.xdut.xmz_1.nsg13_hv_pmos[vds] - @n.xdut.xmz_1.nsg13_hv_pmos[vdss]
+  echo "margin_mz_1 = $&level"
+  let level = @n.xdut.xmz_2.nsg13_hv_pmos[vds] - @n.xdut.xmz_2.nsg13_hv_pmos[vdss]
+  echo "margin_mz_2 = $&level"
 
 * Z error current: X held at VCM, positive into Z
-alter rl = 1e-3
-op
-let iz = -1e6 * i(vz)
+  alter rl = 1e-3
+  op
+  let iz = -1e6 * i(vz)
 
-* a dead conveyor fails every row
-let level = abs(offset)
-if dead eq 1
-  let level = 1000
+  echo "dead = 0"
+  let low = 1e6 * 8 * ibv
+  echo "ic_ua = $&low"
+  echo "rx_ohm = $&rx"
+  let level = abs(offset)
+  echo "offset_mv = $&level"
+  echo "offset_signed_mv = $&offset"
+  echo "idd_ma = $&idd"
+  let low = idd / (1000 * 8 * ibv)
+  echo "idd_per_ic = $&low"
+  echo "iz_error_ua = $&iz"
 end
-echo "dead = $&dead"
-let low = 1e6 * 8 * ibv
-echo "ic_ua = $&low"
-echo "rx_ohm = $&rx"
-echo "offset_mv = $&level"
-echo "offset_signed_mv = $&offset"
-echo "idd_ma = $&idd"
-let low = idd / (1000 * 8 * ibv)
-echo "idd_per_ic = $&low"
-echo "iz_error_ua = $&iz"
 .endc
 .end

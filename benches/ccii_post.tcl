@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 #
 # tclsh benches/ccii_post.tcl op|ac [LOG]   (default LOG: $SIGNOFF_DIR/run.log)
-# The ac mode takes the temperature from SIGNOFF_TEMP. A missing or garbled
-# input exits 1.
+# The ac mode takes the temperature from SIGNOFF_TEMP and the HBT corner
+# from SIGNOFF_HBT. A missing or garbled input exits 1.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib ccii_model.tcl]
@@ -66,15 +66,17 @@ proc ::ccii_post::op {figures path} {
     variable hbts
     variable forward
     variable mos
-    set vce [worst $figures $path vce $hbts max]
-    set vbc [worst $figures $path vbc $forward max]
-    set margin [worst $figures $path margin $mos min]
 
     # a dead conveyor fails every row
     if {[number $figures dead $path] != 0} {
-        set vce 99
-        set margin -1
+        puts "vce_max_v = 99"
+        puts "vbc_max_v = 0"
+        puts "margin_min_v = -1"
+        return
     }
+    set vce [worst $figures $path vce $hbts max]
+    set vbc [worst $figures $path vbc $forward max]
+    set margin [worst $figures $path margin $mos min]
     puts [format "vce_max_v = %.6g" $vce]
     puts [format "vbc_max_v = %.6g" $vbc]
     puts [format "margin_min_v = %.6g" $margin]
@@ -85,12 +87,18 @@ proc ::ccii_post::ac {figures path} {
     if {![info exists ::env(SIGNOFF_TEMP)] || ![string is double -strict $::env(SIGNOFF_TEMP)]} {
         fail "SIGNOFF_TEMP is not a temperature"
     }
+    if {![info exists ::env(SIGNOFF_HBT)]} {
+        fail "SIGNOFF_HBT is not set"
+    }
     if {[number $figures dead $path] != 0} {
         puts "rx_expr_ohm = 0"
         puts "rx_ratio = 0"
         return
     }
-    set op [dict create temp $::env(SIGNOFF_TEMP)]
+    if {[catch {::felqo::ccii::resistances $::env(SIGNOFF_HBT)} resistances]} {
+        fail $resistances
+    }
+    set op [dict merge [dict create temp $::env(SIGNOFF_TEMP)] $resistances]
     foreach name $inputs {
         dict set op [string range $name 3 end] [number $figures $name $path]
     }

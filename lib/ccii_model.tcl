@@ -12,7 +12,7 @@ namespace eval ::felqo::ccii {
         units {1 1 4 2 2}
         nf    1.018
         re    28.52
-        rb    107.5
+        rb    108.0
         vaf   189
         gr    0
     }
@@ -96,6 +96,18 @@ proc ::felqo::ccii::operating_point {op needed} {
 # ---------------------------------------------------------------------------
 # Device terms
 # ---------------------------------------------------------------------------
+
+# Unit re and rb at an HBT corner: the typical card values scaled by the
+# vbic_re and vbic_rbx factors of the kit's cornerHBT.lib sections.
+proc ::felqo::ccii::resistances {corner} {
+    variable defaults
+    set factors {typ {1.0 1.0} wcs {1.27 1.12} bcs {0.73 0.88}}
+    if {![dict exists $factors $corner]} {
+        refuse hbt "HBT corner must be typ, wcs or bcs, not '$corner'"
+    }
+    lassign [dict get $factors $corner] re rb
+    return [list re [expr {[dict get $defaults re] * $re}] rb [expr {[dict get $defaults rb] * $rb}]]
+}
 
 proc ::felqo::ccii::vt {temp} {
     variable boltzmann

@@ -68,16 +68,18 @@ proc ::test::edited_log {source target changes} {
     return [write_text $target $text]
 }
 
-proc ::test::post {mode path {temp 27}} {
+proc ::test::post {mode path {temp 27} {hbt typ}} {
     variable root
-    set saved [array get ::env SIGNOFF_TEMP]
-    if {$temp eq ""} {
-        unset -nocomplain ::env(SIGNOFF_TEMP)
-    } else {
-        set ::env(SIGNOFF_TEMP) $temp
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} [list SIGNOFF_TEMP $temp SIGNOFF_HBT $hbt] {
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
     }
     set result [run_command tclsh [file join $root benches ccii_post.tcl] $mode $path]
-    unset -nocomplain ::env(SIGNOFF_TEMP)
+    unset -nocomplain ::env(SIGNOFF_TEMP) ::env(SIGNOFF_HBT)
     array set ::env $saved
     return $result
 }
@@ -95,8 +97,8 @@ proc ::test::post_figures {mode path} {
     return $figures
 }
 
-proc ::test::post_refused {mode path fragment {temp 27}} {
-    lassign [post $mode $path $temp] status output
+proc ::test::post_refused {mode path fragment {temp 27} {hbt typ}} {
+    lassign [post $mode $path $temp $hbt] status output
     expect {$status == 1} "post $mode exit status $status, not 1: $output"
     expect {[string first $fragment $output] >= 0} "output lacks '$fragment': $output"
     expect {![regexp -line {^rx_ratio = |^vce_max_v = } $output]} "refusal printed a figure: $output"
@@ -140,6 +142,35 @@ case "ccii_op finds the Ic that gives 502 ohm at tt" {
     expect {[dict get $figures dead] == 0} "dead conveyor"
     set rx [dict get $figures rx_ohm]
     expect {abs($rx / 502.0 - 1) < 1e-3} "rx_ohm = $rx, not 502"
+}
+
+case "ccii_ac at 502 ohm and tt holds its rows and lags in their sense" {
+    lassign [bench_run ac_plain ccii_ac.sp $plain {rx_target 502}] figures log
+    expect {[dict get $figures dead] == 0} "dead conveyor"
+    foreach {name row} {alpha ccii_alpha beta ccii_beta} {
+        set value [dict get $figures $name]
+        expect {$value >= [row_limit $row min] && $value <= [row_limit $row max]} "$name = $value"
+    }
+    set ic [dict get $figures ic_ua]
+    expect {$ic > 400 && $ic < 520} "ic_ua = $ic, not near 0.23 V / 502 ohm"
+    foreach {name high} {lag_fol_400_deg 20 lag_fol_800_deg 20 lag_mir_400_deg 10 lag_mir_800_deg 10} {
+        set value [dict get $figures $name]
+        expect {$value > 0 && $value < $high} "$name = $value, not a lag below $high"
+    }
+    expect {[dict get $figures lag_fol_800_deg] > [dict get $figures lag_fol_400_deg]} "follower lag falls with frequency"
+    set ratio [dict get [post_figures ac $log] rx_ratio]
+    expect {$ratio >= [row_limit ccii_rx_ratio min] && $ratio <= [row_limit ccii_rx_ratio max]} "rx_ratio = $ratio"
+}
+
+foreach {label vdd} {"at 0.8 V, too low to bias" 0.8 "at 1.4 V, biased but saturated" 1.4} {
+    case "ccii_op prints failing numbers for a conveyor $label" {
+        lassign [bench_run op_vdd_$vdd ccii_op.sp $plain [list rx_target 502 vdd $vdd]] figures log
+        expect {[dict get $figures dead] == 1} "not found dead"
+        expect {[dict get $figures offset_mv] == 1000} "offset_mv = [dict get $figures offset_mv]"
+        set post [post_figures op $log]
+        expect {[dict get $post vce_max_v] == 99} "vce_max_v = [dict get $post vce_max_v]"
+        expect {[dict get $post margin_min_v] == -1} "margin_min_v = [dict get $post margin_min_v]"
+    }
 }
 
 case "the unbiased test cell cuts every sink and the PMOS feed" {
@@ -223,7 +254,7 @@ foreach {bound factor} {max 1.0005 min 0.9995} {
 
 case "ccii post Rx is the expression at the logged operating point" {
     set logged [figures_of $ac_log]
-    set op [dict create temp 27]
+    set op [dict merge [dict create temp 27] [::felqo::ccii::resistances typ]]
     foreach key {ic1 ic2 ic3 ic4 ic5 beta ga gb gc gx gz gr} {
         dict set op $key [dict get $logged op_$key]
     }
@@ -266,6 +297,21 @@ case "ccii post refuses a log without an operating point" {
 case "ccii post refuses a missing or garbled temperature" {
     post_refused ac $ac_log "SIGNOFF_TEMP" ""
     post_refused ac $ac_log "SIGNOFF_TEMP" "warm"
+}
+
+case "ccii post refuses a missing or unknown HBT corner" {
+    post_refused ac $ac_log "SIGNOFF_HBT" 27 ""
+    post_refused ac $ac_log "nokit" 27 nokit
+}
+
+case "ccii post takes re and rb at the HBT corner" {
+    set typical [dict get [post_figures ac $ac_log] rx_expr_ohm]
+    lassign [post ac $ac_log 27 wcs] status output
+    expect {$status == 0} "post failed: $output"
+    regexp -line {^rx_expr_ohm = (\S+)$} $output -> slow
+    # wcs adds 0.27 of re4 + 2 re3 (28.52 ohm) and a little rb/beta
+    set added [expr {$slow - $typical}]
+    expect {$added > 7.0 && $added < 8.0} "wcs adds $added ohm, not about 7.7"
 }
 
 case "ccii post refuses an unknown mode" {

@@ -19,8 +19,8 @@ proc ::test::agrees {value hand {tolerance 1e-3}} {
 # Rx by hand at 27 °C and beta 700, Q3 of four units and Q4 of two
 proc ::test::hand_rx {ic1 ic2 ic3 ic4} {
     set thermal [expr {1.018 * 1.380649e-23 * 300.15 / 1.602176634e-19}]
-    set drop4 [expr {$thermal / $ic4 + 28.52 / 2 + 107.5 / 2 / 700}]
-    set drop3 [expr {2 * $thermal / $ic3 + 2 * 28.52 / 4 + 2 * 107.5 / 4 / 700}]
+    set drop4 [expr {$thermal / $ic4 + 28.52 / 2 + 108.0 / 2 / 700}]
+    set drop3 [expr {2 * $thermal / $ic3 + 2 * 28.52 / 4 + 2 * 108.0 / 4 / 700}]
     set move_b [expr {2 * ($thermal / $ic1 + $thermal / $ic2) / 700}]
     return [expr {($drop4 + $drop3 + $move_b) / (1 + 2.0 / 700)}]
 }
@@ -46,8 +46,8 @@ case "ccii Rx at the test point by hand" {
     set gm3 [expr {150e-6 / (1.018 * $vt)}]
     set gm4 [expr {75e-6 / (1.018 * $vt)}]
 
-    set drop4 [expr {1 / $gm4 + 28.52 / 2 + 107.5 / 2 / 700}]
-    set drop3 [expr {2 / $gm3 + 2 * 28.52 / 4 + 2 * 107.5 / 4 / 700}]
+    set drop4 [expr {1 / $gm4 + 28.52 / 2 + 108.0 / 2 / 700}]
+    set drop3 [expr {2 / $gm3 + 2 * 28.52 / 4 + 2 * 108.0 / 4 / 700}]
     set move_b [expr {2 * (1 / $gm1 + 1 / $gm2) / 700}]
     expect {abs($drop4 - 365.41) < 0.01} "hand Q4 drop $drop4"
     expect {abs($drop3 - 365.41) < 0.01} "hand Q3 drop $drop3"
@@ -201,4 +201,13 @@ case "ccii refuses a temperature below absolute zero" {
 case "ccii refuses a non-positive oscillator part" {
     refused {::felqo::ccii::f0 0.3e-12 0.3e-12 0 600} {FELQO CCII r4} {r4}
     refused {::felqo::ccii::characteristic 0.3e-12 0.3e-12 500 600 -1} {FELQO CCII rx3} {rx3}
+}
+
+case "ccii unit resistances at each HBT corner" {
+    foreach {corner re rb} {typ 28.52 108.0 wcs 36.2204 120.96 bcs 20.8196 95.04} {
+        set got [::felqo::ccii::resistances $corner]
+        expect {abs([dict get $got re] - $re) < 1e-3} "$corner re [dict get $got re], not $re"
+        expect {abs([dict get $got rb] - $rb) < 1e-3} "$corner rb [dict get $got rb], not $rb"
+    }
+    refused {::felqo::ccii::resistances nokit} {FELQO CCII hbt} {nokit}
 }
