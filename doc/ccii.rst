@@ -73,15 +73,13 @@ NMOS currents, because an error δ moves both I2/I1 and I4/I3 by 2·δ. The
 PMOS feed therefore runs at the drain bias of the sinks that it must match
 (finding R13): QR is a follower from B, so the drain of MR2 sits at
 B − Vbe, which is the bias of the A and C sinks, at every corner. A plain
-feed, whose drain sits at VDD − Vsg, and a cascode on MR2 referred to a
-diode stack were tried first in scratch decks that are not kept, and both
-left the offset beyond the 5 mV row at one corner or more, because
-VCM − Vbe moves against every voltage that a diode stack gives. The
-remaining systematic offset comes from the PMOS sources, whose drains sit
-at VDD − VCM against the Vsg of MP, and it reaches −2.8 mV at slow_hot
-(Section 6). Wider PMOS units lower that error and the forward
-base-collector bias of QR, but they add drain capacitance on B and X, which
-raised the lags in the same scratch decks.
+feed would sit at VDD − Vsg, and a cascode on MR2 referred to a diode stack
+would follow a Vbe or a Vgs, both of which rise when cold while VCM − Vbe
+falls. The remaining systematic offset comes from the PMOS sources, whose
+drains sit at VDD − VCM against the Vsg of MP, and it reaches −2.8 mV at
+slow_hot (Section 6). Wider PMOS units would lower that error and the
+forward base-collector bias of QR, but they add drain capacitance on B and
+X, and with it lag.
 
 The ports are listed in the following table.
 
@@ -205,7 +203,7 @@ the following table.
    * - Emitter resistance re
      - 28.52 Ω
    * - Base resistance rb (rbx + rbi)
-     - 107.5 Ω (25.5 Ω + 82.0 Ω)
+     - 108.0 Ω (25.9 Ω + 82.1 Ω)
    * - Forward Early voltage VAF
      - 189 V
 
@@ -359,7 +357,7 @@ npn13G2 model self-heats and ngspice's AC analysis gives its thermal term
 with the wrong sign. The study deck ``benches/study/hbt_thermal_ac.sp``
 shows it on one unit at 72 µA: the static output conductance is 2.70 µS and
 the AC one −1.41 µS at 1 Hz, while with self-heating off both are 0.535 µS
-(``make study``). The thermal pole of a unit (rth·cth) lies near 34 MHz, so
+(``make study``). The thermal pole of a unit (rth·cth) lies near 33 MHz, so
 the static slope is the 1 MHz figure. The lags at 400 MHz and above lie far
 above that pole.
 
@@ -369,20 +367,28 @@ base-collector bias (``vbc_max_v``) and the smallest bias margin
 (``margin_min_v``). For ``ccii_ac`` it prints the expressions of Section 3
 at the simulated operating point (member currents, β of a Q3 unit, the
 output conductances and the temperature) and ``rx_ratio``, the simulated Rx
-over the expression's. A missing log, a missing figure, a figure that is not
-a number or a missing temperature ends the post with exit status 1, and
+over the expression's. The expressions take the unit re and rb of the
+run's HBT corner (``SIGNOFF_HBT``), scaled by the factors of the kit's
+corner sections (re by 1.27 at wcs and 0.73 at bcs, rb by 1.12 and 0.88). A
+missing log, a missing figure, a figure that is not a number, or a missing
+temperature or HBT corner ends the post with exit status 1, and
 ``signoff`` then fails the run.
 
-A conveyor that the search cannot bias is dead. ``ccii_ac`` then runs no
-further analysis and prints α = 0, gain 0 and every lag as 180°.
-``ccii_op`` prints an offset of 1000 mV, and the post prints a VCE of 99 V
-and a margin of −1 V. Every row then fails with a number, never with a
-failed measure. ``tests/test_ccii.tcl`` runs both decks on a copy of the
-cell whose sinks and PMOS feed are cut from ``ibias`` and checks these
-numbers. It also checks that the search reaches 502 Ω at tt, that the post
-picks the worst device with the worst value first and last, that a value
-just past each limit of ``signoff/qosc.toml`` comes out past it, and that
-each missing or garbled input is refused.
+A conveyor is dead when the search cannot reach its Rx, when α at the
+found bias is below 0.5, or when the offset with X open exceeds 100 mV (a
+conveyor that is biased but saturated). A dead conveyor runs no further
+analysis. ``ccii_ac`` prints α = 0, gain 0 and every lag as 180°, and
+``ccii_op`` prints an offset of 1000 mV and an Ic of 0, and the post prints
+a VCE of 99 V and a margin of −1 V. Every row then fails with a number,
+never with a failed measure. ``tests/test_ccii.tcl`` runs both decks on a
+copy of the cell whose sinks and PMOS feed are cut from ``ibias``, and
+``ccii_op`` at 0.8 V and 1.4 V of supply, and checks these numbers. It also
+runs both decks at tt and 502 Ω and checks the found Ic, α, the gain, the
+Rx ratio and the sense of the lags. For the figures that the post computes
+(VCE, margin and Rx ratio) it checks that a value just past each limit of
+``signoff/qosc.toml`` comes out past it, that the worst device is picked
+with the worst value first and last, and that each missing or garbled input
+is refused.
 
 6 Rows and results
 ==================
@@ -392,7 +398,7 @@ at both band points (``at = {rx_target = [1004, 502]}``), because the
 conveyors of the V1-to-V5 path need Rx = 1004 Ω at 400 MHz and 502 Ω at
 800 MHz (architecture, Section 5.6), and each bench finds the Ic that gives
 that Rx at its corner. The rows are listed in the following table, with
-the worst value on the schematic from ``make characterise`` on 735cf1a
+the worst value on the schematic from ``make characterise`` on 11da766
 (the same values as in the whole ``signoff run``).
 
 .. list-table::
@@ -434,7 +440,7 @@ the worst value on the schematic from ``make characterise`` on 735cf1a
      - 0.9 to 1.1
      - ITUNE is set from the expression's Rx·Ic, so a 10% error is a 10%
        frequency error
-     - 0.974 at fast_cold, 1.029 at slow_hot, both 502 Ω
+     - 0.989 at fast_cold, 1.013 at slow_hot, both 502 Ω
    * - ``ccii_offset_mc_mv``
      - ``ccii_op.offset_mv``, 40 samples at tt
      - at most 5 mV
@@ -465,7 +471,7 @@ against matching.
 7 Characterisation against Ic
 =============================
 
-The figures below are from ``make characterise`` on 735cf1a, at tt with Ic
+The figures below are from ``make characterise`` on 11da766, at tt with Ic
 set by ``ic_fixed`` (Ic = 8·I(ibias)). The member currents that the
 expressions use are the simulated ones. They run about 2% below the nominal
 ratio, because the NMOS diode sits at its Vgs and the sinks at VCM − Vbe.
@@ -548,8 +554,8 @@ their expressions by 0.1% to 0.3%, which is the Early effect and the
 self-heating of the HBTs that the expressions leave out. The same terms set
 Ry and Rz, where the expressions hold only the bias conductances and the
 Early voltage: the static Rz carries the thermal output conductance of Q5,
-and the reference feed cancels most of the A load, so Q1's own output
-conductance sets Ry. At 800 MHz, above the thermal pole, Rz of ``ccii`` is
+and the reference feed cancels about half of the A load, so Q1's own output
+conductance counts in Ry as much as the bias does. At 800 MHz, above the thermal pole, Rz of ``ccii`` is
 127 kΩ to 246 kΩ over the sweep (``rz_800_ohm``).
 
 The lags are listed in the following table.
@@ -609,7 +615,7 @@ The lags are listed in the following table.
 8 Band points at each corner
 ============================
 
-The figures below are from ``make characterise`` on 735cf1a, each at the
+The figures below are from ``make characterise`` on 11da766, each at the
 Ic that its corner needs for the band point. The 400 MHz point is Rx =
 1004 Ω and its lags are read at 400 MHz, and the 800 MHz point is Rx =
 502 Ω with lags at 800 MHz. They are listed in the following table.
@@ -653,7 +659,7 @@ Ic that its corner needs for the band point. The 400 MHz point is Rx =
    * - slow_hot, 400 MHz
      - 268.5
      - 0.269
-     - 1.020
+     - 1.013
      - 0.9915
      - 0.9959
      - 10.64°
@@ -664,7 +670,7 @@ Ic that its corner needs for the band point. The 400 MHz point is Rx =
    * - slow_hot, 800 MHz
      - 564.3
      - 0.283
-     - 1.029
+     - 1.013
      - 0.9898
      - 0.9930
      - 10.40°
@@ -675,7 +681,7 @@ Ic that its corner needs for the band point. The 400 MHz point is Rx =
    * - fast_cold, 400 MHz
      - 167.2
      - 0.168
-     - 0.982
+     - 0.989
      - 0.9981
      - 0.9980
      - 9.25°
@@ -686,7 +692,7 @@ Ic that its corner needs for the band point. The 400 MHz point is Rx =
    * - fast_cold, 800 MHz
      - 343.3
      - 0.172
-     - 0.974
+     - 0.989
      - 0.9976
      - 0.9975
      - 8.74°
@@ -696,7 +702,7 @@ Ic that its corner needs for the band point. The 400 MHz point is Rx =
      - 0.506
 
 The lags at the other frequency of each point, and the Z figures, are
-listed in the following table. The Z loss lead on node 5 is
+listed in the following table, with Ry. The Z loss lead on node 5 is
 atan(1/(ω·C5·Rz)), so with C5 = 0.12 pF an Rz of 129 kΩ at 800 MHz is a
 lead of 0.74°.
 
@@ -706,6 +712,7 @@ lead of 0.74°.
    * - Corner, point
      - Follower lag, other band edge
      - Mirror lag, other band edge
+     - Ry (MΩ)
      - Rz static, ``ccii`` (kΩ)
      - Rz static, ``ccii_lz`` (kΩ)
      - Rz at 800 MHz, ``ccii`` (kΩ)
@@ -713,6 +720,7 @@ lead of 0.74°.
    * - tt, 400 MHz
      - 17.04° at 800 MHz
      - 7.53° at 800 MHz
+     - 186
      - 620
      - 762
      - 219
@@ -720,6 +728,7 @@ lead of 0.74°.
    * - tt, 800 MHz
      - 6.11° at 400 MHz
      - 1.95° at 400 MHz
+     - 105
      - 218
      - 258
      - 249
@@ -727,6 +736,7 @@ lead of 0.74°.
    * - slow_hot, 400 MHz
      - 18.48° at 800 MHz
      - 8.39° at 800 MHz
+     - 93.5
      - 414
      - 566
      - 165
@@ -734,6 +744,7 @@ lead of 0.74°.
    * - slow_hot, 800 MHz
      - 6.58° at 400 MHz
      - 2.20° at 400 MHz
+     - 39.1
      - 122
      - 173
      - 129
@@ -741,6 +752,7 @@ lead of 0.74°.
    * - fast_cold, 400 MHz
      - 15.80° at 800 MHz
      - 6.78° at 800 MHz
+     - 94.0
      - 831
      - 996
      - 270
@@ -748,6 +760,7 @@ lead of 0.74°.
    * - fast_cold, 800 MHz
      - 5.70° at 400 MHz
      - 1.75° at 400 MHz
+     - 52.7
      - 306
      - 345
      - 344
@@ -760,7 +773,8 @@ oscillator sees as a growth term of under 0.4% of ω·C5.
 
 The largest collector-emitter bias is 1.250 V (Q1 and Q3 at fast_cold,
 2.75 V), and the largest forward base-collector bias is 0.44 V on QR at
-slow_hot and 800 MHz, where the PMOS reference diode sits near 1.06 V. QR
+slow_hot and 800 MHz, where node pg sits near 1.06 V (the Vsg of MP is
+1.19 V). QR
 carries only the feed current there. The smallest bias margin is 0.369 V,
 on the PMOS sources at slow_hot and 800 MHz.
 
@@ -769,7 +783,7 @@ on the PMOS sources at slow_hot and 800 MHz.
 
 The rows ``ccii_offset_mc_mv`` and ``ccii_alpha_mc`` run 40 samples at tt
 (seeds 1 to 40, the kit's mismatch sections), each sample with its own
-search. The figures below are from ``make characterise`` on 735cf1a and are
+search. The figures below are from ``make characterise`` on 11da766 and are
 listed in the following table.
 
 .. list-table::
@@ -846,3 +860,7 @@ The items below are open, and each has its row in ``signoff/pending``.
        carries 2·gr·Vb, about 0.5% of the Z current that 1/Rx gives at
        502 Ω. Filtering the base of QR is one of the gate-line levers of
        the path lag study.
+   * - rows on the extracted cell
+     - both decks probe devices by name (``@q``, ``@n``), and ``signoff``
+       renumbers the devices of an extracted cell, so the device figures
+       must be read another way before the rows run on the layout

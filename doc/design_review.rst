@@ -274,7 +274,7 @@ for none, and what covers it.
    * - C1
      - ngspice's AC analysis of the self-heating npn13G2 gives the thermal term with the wrong sign: one unit at 72 µA shows a static output conductance of 2.70 µS and an AC one of −1.41 µS at 1 Hz.
      - blocks the 1 MHz figures
-     - The 1 MHz figures come from two operating points, which is valid because a unit's thermal pole lies near 34 MHz. The lags come from AC analyses at 400 MHz and above.
+     - The 1 MHz figures come from two operating points, which is valid because a unit's thermal pole lies near 33 MHz. The lags come from AC analyses at 400 MHz and above.
      - Study deck ``benches/study/hbt_thermal_ac.sp`` (``make study``), which shows both slopes with self-heating on and off.
    * - C2
      - The follower QR that runs the PMOS feed at the sinks' drain bias also carries the B signal into the PMOS gate line through MR2's output conductance, so the X and Z sources move with Vy by 2·gr (0.5% of 1/Rx at tt and 502 Ω).
@@ -284,5 +284,25 @@ for none, and what covers it.
    * - C3
      - A dead conveyor leaves its emitter nodes floating, and the operating points after the search found no solution, which would void the run rather than fail the rows.
      - degrades the dead-conveyor rule
-     - ``ccii_ac`` runs nothing after a failed search and prints α 0, gain 0 and every lag 180°; the post prints VCE 99 V and margin −1 V.
+     - Both decks run nothing after a failed search. ``ccii_ac`` prints α 0, gain 0 and every lag 180°, ``ccii_op`` an offset of 1000 mV, and the post VCE 99 V and margin −1 V.
      - Tests ``ccii_op prints failing numbers for an unbiased conveyor`` and ``ccii_ac prints failing numbers for an unbiased conveyor``.
+   * - C4
+     - A review of the benches found that ``ccii_op`` went on with its operating points after a failed search. At 0.8 V of supply they aborted, which voids the run, and the VCE lines printed a stale 0, which passes its row.
+     - degrades the dead-conveyor rule
+     - ``ccii_op`` runs nothing once dead and prints failing device figures, and the post reads ``dead`` before it picks a worst.
+     - Test ``ccii_op prints failing numbers for a conveyor at 0.8 V, too low to bias``.
+   * - C5
+     - The same review found that a conveyor that is biased but saturated (1.4 V of supply) counted as live: its offset was 259 mV and its VCE row passed.
+     - degrades the dead-conveyor rule
+     - An offset beyond 100 mV with X open marks the conveyor dead.
+     - Test ``ccii_op prints failing numbers for a conveyor at 1.4 V, biased but saturated``.
+   * - C6
+     - The same review found that the expressions took the typical re and rb at every corner, so half of the corner spread of the Rx ratio (0.974 to 1.029) was the card's corner factors.
+     - degrades the Rx ratio row
+     - The post takes re and rb at the run's HBT corner, from the factors of the kit's corner sections. The ratio now runs from 0.989 to 1.013.
+     - Tests ``ccii unit resistances at each HBT corner`` and ``ccii post takes re and rb at the HBT corner``; ``make characterise`` on 11da766.
+   * - C7
+     - The same review found that no test ran ``ccii_ac`` on a working conveyor, so a flipped α, a flipped lag or a halved Rx passed every case.
+     - degrades the tests
+     - A live case at tt and 502 Ω checks the found Ic, α, the gain, the Rx ratio and the sense of the lags.
+     - Test ``ccii_ac at 502 ohm and tt holds its rows and lags in their sense``.
