@@ -292,12 +292,12 @@ for none, and what covers it.
      - ``ccii_op`` runs nothing once dead and prints failing device figures, and the post reads ``dead`` before it picks a worst.
      - Test ``ccii_op prints failing numbers for a conveyor at 0.8 V, too low to bias``.
    * - C5
-     - The same review found that a conveyor that is biased but saturated (1.4 V of supply) counted as live: its offset was 259 mV and its VCE row passed.
+     - The same review found that a conveyor that is biased but saturated (1.4 V of supply) counted as live: its offset was far beyond its row while its VCE row passed.
      - degrades the dead-conveyor rule
      - An offset beyond 100 mV with X open marks the conveyor dead.
      - Test ``ccii_op prints failing numbers for a conveyor at 1.4 V, biased but saturated``.
    * - C6
-     - The same review found that the expressions took the typical re and rb at every corner, so half of the corner spread of the Rx ratio (0.974 to 1.029) was the card's corner factors.
+     - The same review found that the expressions took the typical re and rb at every corner, so half of the corner spread of the Rx ratio (0.974 to 1.029, ``make characterise`` on 735cf1a) was the card's corner factors.
      - degrades the Rx ratio row
      - The post takes re and rb at the run's HBT corner, from the factors of the kit's corner sections. The ratio now runs from 0.989 to 1.013.
      - Tests ``ccii unit resistances at each HBT corner`` and ``ccii post takes re and rb at the HBT corner``; ``make characterise`` on 11da766.
