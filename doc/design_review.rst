@@ -33,7 +33,7 @@ yet, the row names its entry in ``signoff/pending``.
      - The V1-to-V5 path lags by at least 2.8°, and the reserve conductance added lag.
      - blocks the 3° row
      - Signed phase budget, lead conductance G5 scaled with ITUNE, small and equal X-node capacitance.
-     - Partly built: ``ccii_ac`` prints the follower and mirror lags of the ``ccii`` schematic at 400 and 800 MHz at each corner's own Ic for both band points (``doc/ccii.rst``, sections 7 and 8), against the stretch rows ``ccii_follower_lag_deg`` and ``ccii_mirror_lag_deg``, which it misses (``felqo:spec:ccii_follower_lag_deg``, ``felqo:spec:ccii_mirror_lag_deg``). Not built yet: the ``iq`` bench and the extracted conveyor (``qosc:spec:iq_phase_deg``, ``felqo:check:small_signal``).
+     - Partly built: ``ccii_ac`` prints the follower and mirror lags of the ``ccii`` schematic at 400 and 800 MHz at each corner's own Ic for both band points (``make characterise`` on 11da766, ``doc/ccii.rst``, sections 7 and 8), against the stretch rows ``ccii_follower_lag_deg`` and ``ccii_mirror_lag_deg``, which it misses (``felqo:spec:ccii_follower_lag_deg``, ``felqo:spec:ccii_mirror_lag_deg``). Not built yet: the ``iq`` bench and the extracted conveyor (``qosc:spec:iq_phase_deg``, ``felqo:check:small_signal``).
    * - R4
      - A resistor collector drop gives VCE1 = 2.01 V at minimum ITUNE, or VBC = +0.64 V on Q3.
      - blocks the VCE rule
@@ -68,7 +68,7 @@ yet, the row names its entry in ``signoff/pending``.
      - 20 to 30 fF on the inner nodes gave −13.8° per conveyor and outputs 75° apart.
      - blocks the 3° row
      - A branch at Ic/4 a side in the V1-to-V5 path, bias devices sized for about 6 fF.
-     - Partly built: the ``ccii`` schematic runs the A branch at Ic/4 and ``ccii_ac`` prints the Vy-to-Vx and Ix-to-Iz phase at 400 and 800 MHz at every corner (``doc/ccii.rst``, section 8). Not built yet: the same bench after extraction (``felqo:cell:ccii``, ``felqo:check:small_signal``). The ``mos_row`` leaf that the bias rows will use puts each unit's drain between its two fingers, so a unit has one drain diffusion of 0.38 um by w/2.
+     - Partly built: the ``ccii`` schematic runs the A branch at Ic/4 and ``ccii_ac`` prints the Vy-to-Vx and Ix-to-Iz phase at 400 and 800 MHz at every corner (``make characterise`` on 11da766, ``doc/ccii.rst``, section 8). Not built yet: the same bench after extraction (``felqo:cell:ccii``, ``felqo:check:small_signal``). The ``mos_row`` leaf that the bias rows will use puts each unit's drain between its two fingers, so a unit has one drain diffusion of 0.38 um by w/2.
    * - R11
      - Real HV MOS bias doubles the conveyor lag, so the V1-to-V5 path lags 8° to 11° and a fixed lead leaves about ±2.5° over corners.
      - blocks the 3° row
@@ -83,7 +83,7 @@ yet, the row names its entry in ``signoff/pending``.
      - The NMOS that feeds the PMOS reference runs 0.6 to 0.8 V above the sinks' drain bias, so every source runs 9% to 20% high and the offset reaches +10 to +18 mV.
      - degrades the output DC level rule
      - Every reference branch at the drain bias of the devices that it sets, or cascoded.
-     - Built: the PMOS feed MR2 draws through QR, a unit follower from B, so it sits at the sinks' drain bias at every corner (``doc/ccii.rst``, section 1). Row ``ccii_offset_mv`` holds the schematic: worst 2.84 mV at slow_hot (``make characterise`` on 735cf1a). The 40-sample row ``ccii_offset_mc_mv`` is missed (``qosc:spec:ccii_offset_mc_mv/schematic``).
+     - Built: the PMOS feed MR2 draws through QR, a unit follower from B, so it sits at the sinks' drain bias at every corner (``make characterise`` on 11da766, ``doc/ccii.rst``, section 1). Row ``ccii_offset_mv`` holds the schematic: worst 2.84 mV at slow_hot (``make characterise`` on 735cf1a). The 40-sample row ``ccii_offset_mc_mv`` is missed (``qosc:spec:ccii_offset_mc_mv/schematic``).
    * - R14
      - The lags were read at 700 µA, but the 800 MHz point needs 269 to 525 µA, where the path lags about 16° and up to 19.6° at the MIM crossings.
      - blocks the 3° row at the crossings
@@ -93,16 +93,16 @@ yet, the row names its entry in ``signoff/pending``.
      - With short Z sources the node-5 loss lead moves from 0.19° to 1.3° over corners.
      - degrades the 3° row
      - Long-channel Z sources wherever Z lands on node 1 or node 5.
-     - Built: cell ``ccii_lz`` with a Z source of twice the unit's length. ``ccii_ac`` prints Rz of both cells, static and at 800 MHz: the lead at 800 MHz on 0.12 pF stays within ±0.21° for ``ccii_lz`` and 0.28° to 0.74° for ``ccii`` (``doc/ccii.rst``, section 8). Not built yet: the ``iq`` bench.
+     - Built: cell ``ccii_lz`` with a Z source of twice the unit's length. ``ccii_ac`` prints Rz of both cells, static and at 800 MHz: the lead at 800 MHz on 0.12 pF stays within ±0.21° for ``ccii_lz`` and 0.28° to 0.74° for ``ccii`` (``make characterise`` on 11da766, ``doc/ccii.rst``, section 8). Not built yet: the ``iq`` bench.
    * - R16
      - A CCII3 lag of 7° puts the steady R4/R2 near 0.75, below the amplitude loop's floor of 0.8.
      - blocks the amplitude row at fast_cold
      - The loop reaches down to R4/R2 = 0.5; CCII3's lag with the VCM_X return is measured.
-     - Built: ``ccii_ac`` prints the phase of the Z current per Vy with X returned through 1 kΩ and 3.5 pF, 2.5° to 4.5° at the band points (``doc/ccii.rst``, section 8). Not built yet: the oscillator's ``op`` bench and the amplitude loop (``felqo:cell:qosc``).
+     - Built: ``ccii_ac`` prints the phase of the Z current per Vy with X returned through 1 kΩ and 3.5 pF, 2.5° to 4.5° at the band points (``make characterise`` on 11da766, ``doc/ccii.rst``, section 8). Not built yet: the oscillator's ``op`` bench and the amplitude loop (``felqo:cell:qosc``).
    * - R17
      - A Gilbert-cell quadrature detector at 25 mV moves its null by 2.5° for each 1% of load mismatch.
      - degrades the fallback
-     - Chopped multiplier or matched gain stages, reviewed before it is built.
+     - Chopped multiplier or matched gain stages; it gets a design review of its own before it is built.
      - Not built: a fallback only.
    * - R18
      - A single-unit Q4 leaves the output mirror without a common centroid and spoils the halving fault.
@@ -118,7 +118,7 @@ yet, the row names its entry in ``signoff/pending``.
      - Mismatch turns Z error currents into X currents, spreads f0, the I/Q error and the amplitude ratio.
      - blocks the Monte Carlo rows
      - DC servos, loop devices sized for 5 mV over 40 samples, more output-mirror units.
-     - Partly built: ``ccii_op`` prints the Z error current, σ 5.2 µA at 400 MHz and 10.4 µA at 800 MHz over 40 samples (``doc/ccii.rst``, section 9), and the offset row over 40 samples is missed at 11.9 mV (``qosc:spec:ccii_offset_mc_mv/schematic``). Not built yet: the servos and the ``iq`` rows.
+     - Partly built: ``ccii_op`` prints the Z error current, σ 5.2 µA at 400 MHz and 10.4 µA at 800 MHz over 40 samples (``make characterise`` on 11da766, ``doc/ccii.rst``, section 9), and the offset row over 40 samples is missed at 11.9 mV (``qosc:spec:ccii_offset_mc_mv/schematic``). Not built yet: the servos and the ``iq`` rows.
    * - R21
      - Servos on the same node close an undamped second loop through the cross gains.
      - blocks the phase and amplitude rows
@@ -163,7 +163,7 @@ yet, the row names its entry in ``signoff/pending``.
      - A widened ITUNE maximum draws 5.9 to 6.7 mA.
      - blocks the 6 mA row
      - A frequency-neutral trim, or 4.9 mA at the 800 MHz point.
-     - Not built yet (``qosc:spec:idd_ma``). The conveyor draws 1.47 to 1.50 times Ic, 0.83 mA at slow_hot and 800 MHz (``doc/ccii.rst``, section 10).
+     - Not built yet (``qosc:spec:idd_ma``). The conveyor draws 1.47 to 1.50 times Ic, 0.83 mA at slow_hot and 800 MHz (``make characterise`` on 11da766, ``doc/ccii.rst``, section 10).
    * - R30
      - A unit-HBT squarer at 25 mV reads about 1.5 dB of its own mismatch.
      - blocks the Monte Carlo amplitude row
@@ -277,7 +277,7 @@ for none, and what covers it.
      - The 1 MHz figures come from two operating points, which is valid because a unit's thermal pole lies near 33 MHz. The lags come from AC analyses at 400 MHz and above.
      - Study deck ``benches/study/hbt_thermal_ac.sp`` (``make study``), which shows both slopes with self-heating on and off.
    * - C2
-     - The follower QR that runs the PMOS feed at the sinks' drain bias also carries the B signal into the PMOS gate line through MR2's output conductance, so the X and Z sources move with Vy by 2·gr (0.5% of 1/Rx at tt and 502 Ω).
+     - The follower QR that runs the PMOS feed at the sinks' drain bias also carries the B signal into the PMOS gate line through MR2's output conductance, so the X and Z sources move with Vy by 2·gr (0.5% of 1/Rx at tt and 502 Ω, ``make characterise`` on 11da766).
      - degrades the gain and the Z current
      - None yet: the coupling is counted in the gain and Ry expressions (gr), and filtering the base of QR is a lever of the path lag study.
      - Test ``ccii gain and Ry with the reference feed conductance by hand``; ``doc/ccii.rst``, section 11.

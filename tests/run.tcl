@@ -88,13 +88,24 @@ proc ::test::run_command {args} {
     return [list $status $output]
 }
 
-# A text file where a layout is expected.
-proc ::test::garbled_file {path text} {
+proc ::test::read_text {path} {
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc ::test::write_text {path text} {
     file mkdir [file dirname $path]
     set file [open $path w]
-    puts $file $text
+    puts -nonewline $file $text
     close $file
     return $path
+}
+
+# A text file where a layout is expected.
+proc ::test::garbled_file {path text} {
+    return [write_text $path $text\n]
 }
 
 # A check script's refusal: exit status 2, the fragment in its output, and

@@ -13,22 +13,7 @@ file mkdir $scratch
 # Helpers
 # ---------------------------------------------------------------------------
 
-proc ::test::read_text {path} {
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc ::test::write_text {path text} {
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-    return $path
-}
-
-# "name = value" lines of a log; other lines are skipped
+# "name = value" lines of a log, among the simulator's other output
 proc ::test::figures_of {path} {
     set figures [dict create]
     foreach line [split [read_text $path] \n] {
@@ -43,13 +28,10 @@ proc ::test::figures_of {path} {
 proc ::test::row_limit {row bound} {
     variable root
     set text [read_text [file join $root signoff qosc.toml]]
-    set start [string first "name   = \"$row\"" $text]
-    if {$start < 0} {
-        set start [string first "name    = \"$row\"" $text]
-    }
-    if {$start < 0} {
+    if {![regexp -indices "\nname +=\\s*\"$row\"" $text place]} {
         error "row $row not in signoff/qosc.toml"
     }
+    set start [lindex $place 0]
     set block [string range $text $start [expr {[string first {[[} $text $start] - 1}]]
     if {![regexp "\n$bound +=\\s*(\\S+)" $block -> value]} {
         error "row $row has no $bound"
@@ -113,9 +95,6 @@ proc ::test::bench_run {name deck cells params} {
     set body [join [lrange [split [read_text [file join $root benches $deck]] \n] 1 end] \n]
     set text "* $name\n.lib $kit/cornerMOShv.lib mos_tt\n.lib $kit/cornerHBT.lib hbt_typ\n"
     append text ".temp 27\n.include cells.spice\n.param vdd=2.5\n"
-    foreach {key value} $params {
-        append text ".param $key=$value\n"
-    }
     append text [regsub {\.end\s*$} $body ""]
     foreach {key value} $params {
         append text ".param $key=$value\n"
@@ -162,29 +141,24 @@ case "ccii_ac at 502 ohm and tt holds its rows and lags in their sense" {
     expect {$ratio >= [row_limit ccii_rx_ratio min] && $ratio <= [row_limit ccii_rx_ratio max]} "rx_ratio = $ratio"
 }
 
-foreach {label vdd} {"at 0.8 V, too low to bias" 0.8 "at 1.4 V, biased but saturated" 1.4} {
-    case "ccii_op prints failing numbers for a conveyor $label" {
-        lassign [bench_run op_vdd_$vdd ccii_op.sp $plain [list rx_target 502 vdd $vdd]] figures log
+case "the unbiased test cell cuts every sink and the PMOS feed" {
+    expect {[regexp -all -line {^XM(?:A|C)_\d+\s+\S+\s+vss } $unbiased] == 20} "not every sink is cut"
+    expect {[regexp -all -line {^XMR2\s+\S+\s+vss } $unbiased] == 2} "PMOS feed not cut"
+}
+
+foreach {label run cells params} {
+    "an unbiased conveyor"                     op_dead    unbiased {rx_target 502}
+    "a conveyor at 0.8 V, too low to bias"     op_vdd_0.8 plain    {rx_target 502 vdd 0.8}
+    "a conveyor at 1.4 V, biased but saturated" op_vdd_1.4 plain   {rx_target 502 vdd 1.4}
+} {
+    case "ccii_op prints failing numbers for $label" {
+        lassign [bench_run $run ccii_op.sp [set $cells] $params] figures log
         expect {[dict get $figures dead] == 1} "not found dead"
         expect {[dict get $figures offset_mv] == 1000} "offset_mv = [dict get $figures offset_mv]"
         set post [post_figures op $log]
         expect {[dict get $post vce_max_v] == 99} "vce_max_v = [dict get $post vce_max_v]"
         expect {[dict get $post margin_min_v] == -1} "margin_min_v = [dict get $post margin_min_v]"
     }
-}
-
-case "the unbiased test cell cuts every sink and the PMOS feed" {
-    expect {[regexp -all -line {^XM(?:A|C)_\d+\s+\S+\s+vss } $unbiased] == 20} "not every sink is cut"
-    expect {[regexp -all -line {^XMR2\s+\S+\s+vss } $unbiased] == 2} "PMOS feed not cut"
-}
-
-case "ccii_op prints failing numbers for an unbiased conveyor" {
-    lassign [bench_run op_dead ccii_op.sp $unbiased {rx_target 502}] figures log
-    expect {[dict get $figures dead] == 1} "not found dead"
-    expect {[dict get $figures offset_mv] == 1000} "offset_mv = [dict get $figures offset_mv]"
-    set post [post_figures op $log]
-    expect {[dict get $post vce_max_v] == 99} "vce_max_v = [dict get $post vce_max_v]"
-    expect {[dict get $post margin_min_v] == -1} "margin_min_v = [dict get $post margin_min_v]"
 }
 
 case "ccii_ac prints failing numbers for an unbiased conveyor" {
