@@ -23,10 +23,22 @@ CHECK_TOOLS := $(wildcard checks/*.tcl checks/*.py)
 STEP       := lib/step.sh
 LOG        := $(BUILD)/log
 
-.PHONY: all study test unit checks centroids rings latchup widemetal signoff budget characterise clean
+.PHONY: all help study test unit checks centroids rings latchup widemetal conveyors signoff budget characterise clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(SPICE)
+
+help:
+	@echo "make               GDS and LVS SPICE of every tiling (build/gds, build/spice)"
+	@echo "make test          unit tests, own layout checks and the sign-off run, as CI runs them"
+	@echo "make unit          unit tests (tests/run.tcl), after the views and studies"
+	@echo "make checks        centroid, guard-ring, LU.b, wide-metal and conveyor-pair checks"
+	@echo "make study         study decks of benches/study and the quad gradient study"
+	@echo "make signoff       signoff run signoff/qosc.toml"
+	@echo "make characterise  conveyor sweeps and corner runs on the schematic, for doc/ccii.rst"
+	@echo "make budget        wall time of build, checks, tests and sign-off (build/budget/times.txt)"
+	@echo "make clean         remove build/"
+	@echo "Single checks: make centroids, rings, latchup, widemetal or conveyors."
 
 # ---------------------------------------------------------------------------
 # Views
@@ -83,14 +95,16 @@ CENTROIDS   := $(STRUCTURES:%=$(BUILD)/checks/%.centroid)
 RINGS       := $(STRUCTURES:%=$(BUILD)/checks/%.guard_ring)
 LATCHUP     := $(STRUCTURES:%=$(BUILD)/checks/%.lu_b)
 WIDE_METAL  := $(STRUCTURES:%=$(BUILD)/checks/%.wide_metal)
+CCII_PAIR   := $(BUILD)/checks/ccii.pair
 
-checks: centroids rings latchup widemetal
-	@cat $(CENTROIDS) $(RINGS) $(LATCHUP) $(WIDE_METAL)
+checks: centroids rings latchup widemetal conveyors
+	@cat $(CENTROIDS) $(RINGS) $(LATCHUP) $(WIDE_METAL) $(CCII_PAIR)
 
 centroids: $(CENTROIDS)
 rings: $(RINGS)
 latchup: $(LATCHUP)
 widemetal: $(WIDE_METAL)
+conveyors: $(CCII_PAIR)
 
 $(BUILD)/checks/%.centroid: $(BUILD)/gds/%.gds $(STRUCTURES_DIR)/%.tcl $(CHECK_TOOLS) $(LIBRARY)
 	@$(STEP) $* centroid $@ $(LOG)/$*.centroid.log -- \
@@ -107,6 +121,11 @@ $(BUILD)/checks/%.lu_b: $(BUILD)/gds/%.gds $(CHECK_TOOLS)
 $(BUILD)/checks/%.wide_metal: $(BUILD)/gds/%.gds $(CHECK_TOOLS)
 	@$(STEP) $* wide_metal $@ $(LOG)/$*.wide_metal.log -- \
 	    $(PYTHON_EXE) checks/wide_metal.py gds=$< cell=$* report=$@
+
+# ccii_lz differs from ccii only in its Z source
+$(CCII_PAIR): cells/ccii.spice cells/ccii_lz.spice $(CHECK_TOOLS)
+	@$(STEP) ccii pair $@ $(LOG)/ccii.pair.log -- \
+	    tclsh checks/ccii_pair.tcl -report $@ cells/ccii.spice cells/ccii_lz.spice
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -140,6 +159,7 @@ characterise:
 	@mkdir -p $(CHARACTERISE)
 	$(call CHARACTERISE_SIM,ccii_ac,--corner tt --schematic --samples 0 --at $(SWEEP),ccii_ac_sweep)
 	$(call CHARACTERISE_SIM,ccii_op,--corner tt --schematic --samples 0 --at $(SWEEP),ccii_op_sweep)
+	$(call CHARACTERISE_SIM,ccii_ac,--corner tt --schematic --samples 0 --at $(SWEEP) --at lz=1,ccii_lz_ac_sweep)
 	$(call CHARACTERISE_SIM,ccii_ac,--schematic,ccii_ac)
 	$(call CHARACTERISE_SIM,ccii_op,--schematic,ccii_op)
 

@@ -6,9 +6,10 @@
 * thermal term with the wrong sign (benches/study/hbt_thermal_ac.sp).
 * Lags come from AC analyses at 400 MHz, 800 MHz and the band frequency
 * 400 MHz * 1004 / rx_target, far above that pole.
+* lz=1 puts the long-Z cell ccii_lz in place of ccii; the rest is the same.
 * ---------------------------------------------------------------------------
 
-.param rx_target=502 vcm=1.5 ic_fixed=0
+.param rx_target=502 vcm=1.5 ic_fixed=0 lz=0
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 * supplies and bias
@@ -22,17 +23,16 @@ rl    x  xl 1e12
 cl    x  xl 1e-18
 vxl   xl 0  {vcm}
 vz    z  0  dc {vcm} ac 0
+.if (lz == 1)
+xdut  vdd 0 y x z ibias ccii_lz
+.else
 xdut  vdd 0 y x z ibias ccii
-
-* long-channel Z cell at the same bias, for its Rz
-iblz  vdd ibiaslz 40u
-vylz  ylz 0 {vcm}
-vzlz  zlz 0 dc {vcm} ac 0
-xlz   vdd 0 ylz xlz zlz ibiaslz ccii_lz
+.endif
 
 .csparam rxt = {rx_target}
 .csparam icfix = {ic_fixed}
 .csparam vcmv = {vcm}
+.csparam lzc = {lz}
 
 .control
 set noaskquit
@@ -51,7 +51,8 @@ let alpha = 0
 let gain = 0
 let ry = 0
 let rz = 0
-let rz_lz = 0
+let rd = 0
+let rs = 0
 let low = 0
 let level = 0
 let lag = 0
@@ -142,7 +143,25 @@ else
   echo "op_gc = $&low"
   let low = @n.xdut.xmx_1.nsg13_hv_pmos[gds] + @n.xdut.xmx_2.nsg13_hv_pmos[gds]
   echo "op_gx = $&low"
-  let low = @n.xdut.xmz_1.nsg13_hv_pmos[gds] + @n.xdut.xmz_2.nsg13_hv_pmos[gds]
+* Z source conductance; a string of ccii_lz is a drain-side unit over a
+* vdd-side unit: 1 / (rd + rs + (gm + gmb) rd rs) a string
+  if lzc > 0
+    let low = 0
+    let rd = 1 / @n.xdut.xmzb_1.nsg13_hv_pmos[gds]
+    let rs = 1 / @n.xdut.xmzt_1.nsg13_hv_pmos[gds]
+    let low = low + 1 / (rd + rs + (@n.xdut.xmzb_1.nsg13_hv_pmos[gm] + @n.xdut.xmzb_1.nsg13_hv_pmos[gmb]) * rd * rs)
+    let rd = 1 / @n.xdut.xmzb_2.nsg13_hv_pmos[gds]
+    let rs = 1 / @n.xdut.xmzt_2.nsg13_hv_pmos[gds]
+    let low = low + 1 / (rd + rs + (@n.xdut.xmzb_2.nsg13_hv_pmos[gm] + @n.xdut.xmzb_2.nsg13_hv_pmos[gmb]) * rd * rs)
+    let rd = 1 / @n.xdut.xmzb_3.nsg13_hv_pmos[gds]
+    let rs = 1 / @n.xdut.xmzt_3.nsg13_hv_pmos[gds]
+    let low = low + 1 / (rd + rs + (@n.xdut.xmzb_3.nsg13_hv_pmos[gm] + @n.xdut.xmzb_3.nsg13_hv_pmos[gmb]) * rd * rs)
+    let rd = 1 / @n.xdut.xmzb_4.nsg13_hv_pmos[gds]
+    let rs = 1 / @n.xdut.xmzt_4.nsg13_hv_pmos[gds]
+    let low = low + 1 / (rd + rs + (@n.xdut.xmzb_4.nsg13_hv_pmos[gm] + @n.xdut.xmzb_4.nsg13_hv_pmos[gmb]) * rd * rs)
+  else
+    let low = @n.xdut.xmz_1.nsg13_hv_pmos[gds] + @n.xdut.xmz_2.nsg13_hv_pmos[gds]
+  end
   echo "op_gz = $&low"
   echo "op_gr = $&@n.xdut.xmr2.nsg13_hv_nmos[gds]"
 
@@ -158,23 +177,17 @@ else
   let gain = (v(x) - low) / 0.02
   let ry = 0.02 / (ry - i(vy))
 
-* Rz of both cells: Z moved 10 mV each way, X open
+* Rz: Z moved 10 mV each way, X open
   alter vy = $&vcmv
   let level = vcmv - 0.01
   alter vz = $&level
-  alter vzlz = $&level
-  alter iblz = $&ibv
   op
   let rz = i(vz)
-  let rz_lz = i(vzlz)
   let level = vcmv + 0.01
   alter vz = $&level
-  alter vzlz = $&level
   op
   let rz = 0.02 / (rz - i(vz))
-  let rz_lz = 0.02 / (rz_lz - i(vzlz))
   alter vz = $&vcmv
-  alter vzlz = $&vcmv
 
 * mirror lag: test current into X, Z at AC ground
   ac lin 1 400e6 400e6
@@ -242,12 +255,9 @@ else
   alter cl = 1e-18
   alter vy acmag = 0
   alter vz acmag = 1
-  alter vzlz acmag = 1
   ac lin 1 800e6 800e6
   let low = 1 / real(-i(vz))
   echo "rz_800_ohm = $&low"
-  let low = 1 / real(-i(vzlz))
-  echo "rz_lz_800_ohm = $&low"
 
 * a dead conveyor fails every row
   if dead eq 1
@@ -264,7 +274,6 @@ else
   echo "beta = $&gain"
   echo "ry_ohm = $&ry"
   echo "rz_ohm = $&rz"
-  echo "rz_lz_ohm = $&rz_lz"
 end
 .endc
 .end

@@ -4,9 +4,10 @@
 * for the offset, the collector-emitter biases and the bias margins, and
 * held at VCM for the Z error current. benches/ccii_post.tcl picks the
 * largest VCE and the smallest margin from the figures of each device.
+* lz=1 puts the long-Z cell ccii_lz in place of ccii; the rest is the same.
 * ---------------------------------------------------------------------------
 
-.param rx_target=502 vcm=1.5 ic_fixed=0
+.param rx_target=502 vcm=1.5 ic_fixed=0 lz=0
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 * supplies and bias
@@ -19,10 +20,15 @@ ix    0  x  0
 rl    x  xl 1e12
 vxl   xl 0  {vcm}
 vz    z  0  {vcm}
+.if (lz == 1)
+xdut  vdd 0 y x z ibias ccii_lz
+.else
 xdut  vdd 0 y x z ibias ccii
+.endif
 
 .csparam rxt = {rx_target}
 .csparam icfix = {ic_fixed}
+.csparam lzc = {lz}
 
 .control
 set noaskquit
@@ -42,6 +48,9 @@ let dead = 0
 let offset = 0
 let idd = 0
 let iz = 0
+
+* the Z source that the margins list
+echo "long_z = $&lzc"
 
 * a fixed Ic takes one pass and no search
 if icfix > 0
@@ -190,10 +199,23 @@ else
   echo "margin_mx_1 = $&level"
   let level = @n.xdut.xmx_2.nsg13_hv_pmos[vds] - @n.xdut.xmx_2.nsg13_hv_pmos[vdss]
   echo "margin_mx_2 = $&level"
-  let level = @n.xdut.xmz_1.nsg13_hv_pmos[vds] - @n.xdut.xmz_1.nsg13_hv_pmos[vdss]
-  echo "margin_mz_1 = $&level"
-  let level = @n.xdut.xmz_2.nsg13_hv_pmos[vds] - @n.xdut.xmz_2.nsg13_hv_pmos[vdss]
-  echo "margin_mz_2 = $&level"
+* Z source: in ccii_lz each string of two units is one long device, whose
+* drain-side unit sets its margin while the vdd-side unit runs in triode
+  if lzc > 0
+    let level = @n.xdut.xmzb_1.nsg13_hv_pmos[vds] - @n.xdut.xmzb_1.nsg13_hv_pmos[vdss]
+    echo "margin_mz_1 = $&level"
+    let level = @n.xdut.xmzb_2.nsg13_hv_pmos[vds] - @n.xdut.xmzb_2.nsg13_hv_pmos[vdss]
+    echo "margin_mz_2 = $&level"
+    let level = @n.xdut.xmzb_3.nsg13_hv_pmos[vds] - @n.xdut.xmzb_3.nsg13_hv_pmos[vdss]
+    echo "margin_mz_3 = $&level"
+    let level = @n.xdut.xmzb_4.nsg13_hv_pmos[vds] - @n.xdut.xmzb_4.nsg13_hv_pmos[vdss]
+    echo "margin_mz_4 = $&level"
+  else
+    let level = @n.xdut.xmz_1.nsg13_hv_pmos[vds] - @n.xdut.xmz_1.nsg13_hv_pmos[vdss]
+    echo "margin_mz_1 = $&level"
+    let level = @n.xdut.xmz_2.nsg13_hv_pmos[vds] - @n.xdut.xmz_2.nsg13_hv_pmos[vdss]
+    echo "margin_mz_2 = $&level"
+  end
 
 * Z error current: X held at VCM, positive into Z
   alter rl = 1e-3

@@ -14,7 +14,9 @@ namespace eval ::ccii_post {
     variable hbts    {q1 d1 q2 q3 d3 q4 q5 qr}
     variable forward {q1 q3 q5 qr}
     variable mos     {mr1 ma_1 ma_2 mc_1 mc_2 mc_3 mc_4 mc_5 mc_6 mc_7 mc_8 mr2
-                      mp mb mx_1 mx_2 mz_1 mz_2}
+                      mp mb mx_1 mx_2}
+    # Z source members by long_z: two units in ccii, four strings in ccii_lz
+    variable z_source {0 {mz_1 mz_2} 1 {mz_1 mz_2 mz_3 mz_4}}
     variable inputs  {op_ic1 op_ic2 op_ic3 op_ic4 op_ic5 op_beta op_ga op_gb op_gc op_gx op_gz op_gr}
 }
 
@@ -66,6 +68,13 @@ proc ::ccii_post::op {figures path} {
     variable hbts
     variable forward
     variable mos
+    variable z_source
+
+    set long_z [number $figures long_z $path]
+    if {$long_z != 0 && $long_z != 1} {
+        fail "long_z in $path is neither 0 nor 1: '$long_z'"
+    }
+    set long_z [expr {$long_z == 1 ? 1 : 0}]
 
     # a dead conveyor fails every row
     if {[number $figures dead $path] != 0} {
@@ -76,7 +85,7 @@ proc ::ccii_post::op {figures path} {
     }
     set vce [worst $figures $path vce $hbts max]
     set vbc [worst $figures $path vbc $forward max]
-    set margin [worst $figures $path margin $mos min]
+    set margin [worst $figures $path margin [concat $mos [dict get $z_source $long_z]] min]
     puts [format "vce_max_v = %.6g" $vce]
     puts [format "vbc_max_v = %.6g" $vbc]
     puts [format "margin_min_v = %.6g" $margin]

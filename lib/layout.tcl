@@ -7,7 +7,7 @@
 # with FELQO_DESCRIPTION, FELQO_CORE, FELQO_MAG (folder) and FELQO_GDS set.
 
 proc felqo_fail {message} {
-    puts stderr "layout: $message"
+    puts stderr "felqo: layout: $message"
     flush stderr
     exit 1
 }

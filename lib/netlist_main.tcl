@@ -21,6 +21,6 @@ if {[catch {
     close $file
     file rename -force $output.tmp $output
 } message]} {
-    puts stderr "netlist: [file rootname [file tail $description]]: $message"
+    puts stderr "felqo: netlist: [file rootname [file tail $description]]: $message"
     exit 1
 }

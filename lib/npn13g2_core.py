@@ -13,7 +13,7 @@ CELL = "npn13G2_core"
 
 
 def fail(message):
-    sys.stderr.write(f"npn13g2_core: {message}\n")
+    sys.stderr.write(f"felqo: npn13g2_core: {message}\n")
     sys.exit(1)
 
 

@@ -19,9 +19,16 @@ rm -f "$output"
 printf '  %-8s %s\n' "$step" "$cell"
 start=$EPOCHREALTIME
 
+# the project's own error lines first, then the tool's last lines
 if ! "$@" > "$log" 2>&1 < /dev/null; then
-    echo "felqo: $cell: $step failed; the end of $log:" >&2
-    grep -v '^ *$' "$log" | tail -n 6 | sed 's/^/    /' >&2
+    grep '^felqo: ' "$log" >&2
+    rest=$(grep -v -e '^ *$' -e '^felqo: ' "$log" | tail -n 6)
+    if [ -n "$rest" ]; then
+        echo "felqo: $cell: $step failed; the end of $log:" >&2
+        printf '%s\n' "$rest" | sed 's/^/    /' >&2
+    else
+        echo "felqo: $cell: $step failed; see $log" >&2
+    fi
     rm -f "$output"
     exit 1
 fi

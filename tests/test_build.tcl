@@ -32,6 +32,18 @@ case "a malformed description stops the layout step" {
         {"felqo: unknown_net: layout failed" "structure unknown_net: key members"}
 }
 
+case "a failed layout step prints the structure and key before Magic's lines" {
+    lassign [make BUILD=$scratch/a STRUCTURES_DIR=tests/cases $scratch/a/gds/unknown_net.gds] code output
+    expect {$code != 0} "make succeeded: $output"
+    set lines [split $output \n]
+    set first [lsearch -regexp $lines {^felqo: }]
+    expect {$first >= 0} "no felqo line: $output"
+    expect {[string match "felqo: layout: structure unknown_net: key members:*" [lindex $lines $first]]} \
+        "first project line is '[lindex $lines $first]'"
+    set magic [lsearch -regexp $lines {Loading|Scaled tech|Input style}]
+    expect {$magic < 0 || $magic > $first} "Magic's start-up lines come first: $output"
+}
+
 case "a missing PCell library stops the pcell step" {
     make_fails [list BUILD=$scratch/b KLAYOUT_KIT=$scratch/nokit $scratch/b/kit/npn13g2_core.gds] \
         {"felqo: npn13G2_core: pcell failed" "SG13_dev not found"}

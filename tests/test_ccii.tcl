@@ -123,6 +123,16 @@ case "ccii_op finds the Ic that gives 502 ohm at tt" {
     expect {abs($rx / 502.0 - 1) < 1e-3} "rx_ohm = $rx, not 502"
 }
 
+case "ccii_op on ccii_lz prints the margin of each of the four Z strings" {
+    lassign [bench_run op_long_z ccii_op.sp $plain {rx_target 502 lz 1}] figures log
+    expect {[dict get $figures dead] == 0} "dead conveyor"
+    expect {[dict get $figures long_z] == 1} "long_z = [dict get $figures long_z]"
+    foreach string {1 2 3 4} {
+        set margin [dict get $figures margin_mz_$string]
+        expect {$margin >= [row_limit ccii_lz_margin_v min]} "margin_mz_$string = $margin"
+    }
+}
+
 case "ccii_ac at 502 ohm and tt holds its rows and lags in their sense" {
     lassign [bench_run ac_plain ccii_ac.sp $plain {rx_target 502}] figures log
     expect {[dict get $figures dead] == 0} "dead conveyor"
@@ -197,6 +207,21 @@ foreach {label changes name value} {
     }
 }
 
+set lz_log [file join $root tests cases ccii_lz_op_figures.txt]
+
+foreach {label changes value} {
+    "smallest long-Z margin first"              {margin_mz_1 0.05}                  0.05
+    "smallest long-Z margin last"               {margin_mz_4 0.05}                  0.05
+    "smaller of two long-Z margins, 0.04 first" {margin_mz_1 0.04 margin_mz_4 0.05} 0.04
+    "smaller of two long-Z margins, 0.04 last"  {margin_mz_1 0.05 margin_mz_4 0.04} 0.04
+} {
+    case "ccii post picks the $label" {
+        set path [edited_log $lz_log [file join $scratch lz_[string map {" " _ , ""} $label].log] $changes]
+        set got [dict get [post_figures op $path] margin_min_v]
+        expect {$got == $value} "margin_min_v = $got, not $value"
+    }
+}
+
 # ---------------------------------------------------------------------------
 # Post script: just past each limit
 # ---------------------------------------------------------------------------
@@ -211,6 +236,13 @@ case "ccii post prints a VCE just past its row" {
 case "ccii post prints a margin just past its row" {
     set limit [row_limit ccii_margin_v min]
     set path [edited_log $op_log [file join $scratch op_margin_past.log] [list margin_mx_1 [expr {$limit - 1e-3}]]]
+    set got [dict get [post_figures op $path] margin_min_v]
+    expect {$got < $limit} "margin_min_v = $got meets $limit"
+}
+
+case "ccii post prints a long-Z string margin just past its row" {
+    set limit [row_limit ccii_lz_margin_v min]
+    set path [edited_log $lz_log [file join $scratch lz_margin_past.log] [list margin_mz_3 [expr {$limit - 1e-3}]]]
     set got [dict get [post_figures op $path] margin_min_v]
     expect {$got < $limit} "margin_min_v = $got meets $limit"
 }
@@ -256,6 +288,18 @@ case "ccii post refuses a garbled device figure" {
 case "ccii post refuses a log without a device figure" {
     set text [regsub -line {^vce_q4 = .*\n} [read_text $op_log] ""]
     post_refused op [write_text [file join $scratch op_lacking.log] $text] "no vce_q4"
+}
+
+case "ccii post refuses a long-Z log without its fourth string" {
+    set text [regsub -line {^margin_mz_4 = .*\n} [read_text $lz_log] ""]
+    post_refused op [write_text [file join $scratch lz_lacking.log] $text] "no margin_mz_4"
+}
+
+case "ccii post refuses a missing or garbled long_z" {
+    set text [regsub -line {^long_z = .*\n} [read_text $op_log] ""]
+    post_refused op [write_text [file join $scratch op_no_long_z.log] $text] "no long_z"
+    post_refused op [edited_log $op_log [file join $scratch op_long_z_2.log] {long_z 2}] "neither 0 nor 1"
+    post_refused op [edited_log $op_log [file join $scratch op_long_z_x.log] {long_z yes}] "long_z"
 }
 
 case "ccii post refuses a garbled operating point" {

@@ -1,0 +1,345 @@
+# ---------------------------------------------------------------------------
+# ccii_pair.tcl
+# The two conveyor schematics differ only in the Z source
+# ---------------------------------------------------------------------------
+#
+# tclsh checks/ccii_pair.tcl [-report FILE] PLAIN LONG_Z
+
+source [file join [file dirname [file normalize [info script]]] units.tcl]
+
+namespace eval ::felqo::check {
+    # nets of each device that a conveyor schematic may hold
+    variable schematic_devices {
+        npn13G2      {c b e s}
+        sg13_hv_nmos {d g s b}
+        sg13_hv_pmos {d g s b}
+    }
+
+    # relative step in the Z source's W/L that fails
+    variable aspect_tolerance 1e-6
+}
+
+# ---------------------------------------------------------------------------
+# Reader
+# ---------------------------------------------------------------------------
+
+# One subcircuit of a hand-written SPICE file: a dictionary with name,
+# ports and devices (device name -> model, nets, parameters). Every line
+# inside the subcircuit must be a known device; anything else is an error.
+proc ::felqo::check::read_subckt {path} {
+    variable schematic_devices
+    if {[catch {open $path r} file]} {
+        error "cannot read $path"
+    }
+    set text [read $file]
+    close $file
+
+    # continuation lines joined
+    set lines [list]
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set name {}
+    set ended 0
+    set devices [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[catch {set words [split [regsub -all {\s+} $line " "] " "]}]} {
+            error "$path:$number: unreadable line"
+        }
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            if {$name ne ""} {
+                error "$path:$number: a second .subckt"
+            }
+            set name [lindex $words 1]
+            set ports [lrange $words 2 end]
+            if {$name eq "" || [llength $ports] == 0} {
+                error "$path:$number: .subckt without a name or ports"
+            }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            if {$name eq "" || $ended} {
+                error "$path:$number: .ends outside a subcircuit"
+            }
+            set ended 1
+            continue
+        }
+        if {$name eq "" || $ended} {
+            error "$path:$number: line outside the subcircuit: $line"
+        }
+        if {![regexp {^[Xx]\w+$} [lindex $words 0]]} {
+            error "$path:$number: not a device line: $line"
+        }
+
+        # device: nets, then the model, then key=value parameters
+        set device [lindex $words 0]
+        set model {}
+        foreach candidate [dict keys $schematic_devices] {
+            set at [lsearch -exact $words $candidate]
+            if {$at > 0} {
+                set model $candidate
+                break
+            }
+        }
+        if {$model eq ""} {
+            error "$path:$number: $device has no known model"
+        }
+        set terminals [dict get $schematic_devices $model]
+        set nets [lrange $words 1 [expr {$at - 1}]]
+        if {[llength $nets] != [llength $terminals]} {
+            error "$path:$number: $device has [llength $nets] nets, $model takes [llength $terminals]"
+        }
+        set parameters [dict create]
+        foreach word [lrange $words [expr {$at + 1}] end] {
+            if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                error "$path:$number: $device: '$word' is not key=value"
+            }
+            dict set parameters [string tolower $key] $value
+        }
+        if {[dict exists $devices $device]} {
+            error "$path:$number: $device appears twice"
+        }
+        dict set devices $device [dict create model $model nets $nets parameters $parameters]
+    }
+    if {$name eq ""} {
+        error "$path: no .subckt"
+    }
+    if {!$ended} {
+        error "$path: .subckt $name has no .ends"
+    }
+    if {[dict size $devices] == 0} {
+        error "$path: .subckt $name holds no device"
+    }
+    return [dict create name $name ports $ports devices $devices]
+}
+
+# ---------------------------------------------------------------------------
+# Z source
+# ---------------------------------------------------------------------------
+
+# Size value in metres from a SPICE number such as 16u or 0.9u.
+proc ::felqo::check::metres {value} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$} [string tolower $value] -> number suffix]
+            && [string is double -strict $number]} {
+        return [expr {$number * ($suffix eq "" ? 1.0 : [dict get $scale $suffix])}]
+    }
+    error "size '$value' is not a number"
+}
+
+# The PMOS devices whose channels lead from net z to a port, through nets
+# that nothing else touches. Returns {devices aspect}, where aspect is the
+# W/L of the network between z and the supply: parallel units add, and a
+# string in series counts as one device of the summed length.
+proc ::felqo::check::z_source {subckt} {
+    set ports [dict get $subckt ports]
+    set devices [dict get $subckt devices]
+    if {"z" ni $ports} {
+        error "[dict get $subckt name] has no port z"
+    }
+
+    # grow from z over PMOS channels until a port is reached
+    set members [list]
+    set inner [list]
+    set frontier {z}
+    while {[llength $frontier] > 0} {
+        set net [lindex $frontier 0]
+        set frontier [lrange $frontier 1 end]
+        dict for {device entry} $devices {
+            if {[dict get $entry model] ne "sg13_hv_pmos" || $device in $members} {
+                continue
+            }
+            lassign [dict get $entry nets] drain gate source bulk
+            if {$drain ne $net && $source ne $net} {
+                continue
+            }
+            lappend members $device
+            set other [expr {$drain eq $net ? $source : $drain}]
+            if {$other ni $ports && $other ni $inner} {
+                lappend inner $other
+                lappend frontier $other
+            }
+        }
+    }
+    if {[llength $members] == 0} {
+        error "[dict get $subckt name]: no PMOS device on z"
+    }
+
+    # inner nets belong to the Z source alone
+    dict for {device entry} $devices {
+        if {$device in $members} {
+            continue
+        }
+        foreach net [dict get $entry nets] {
+            if {$net in $inner} {
+                error "[dict get $subckt name]: net $net of the Z source also reaches $device"
+            }
+        }
+    }
+
+    # series strings: every inner net joins exactly two members
+    set strings [list]
+    set done [list]
+    foreach device $members {
+        if {$device in $done} {
+            continue
+        }
+        set entry [dict get $devices $device]
+        lassign [dict get $entry nets] drain gate source
+        if {$drain ne "z" && $source ne "z"} {
+            continue
+        }
+        set width [metres [dict get $entry parameters w]]
+        set length 0.0
+        set string [list]
+        set net z
+        set current $device
+        while {1} {
+            set entry [dict get $devices $current]
+            lassign [dict get $entry nets] drain gate source
+            if {[metres [dict get $entry parameters w]] != $width} {
+                error "[dict get $subckt name]: $current is not as wide as the rest of its string"
+            }
+            set length [expr {$length + [metres [dict get $entry parameters l]]}]
+            lappend string $current
+            lappend done $current
+            set net [expr {$drain eq $net ? $source : $drain}]
+            if {$net in $ports} {
+                break
+            }
+            set next [list]
+            foreach other $members {
+                lassign [dict get $devices $other nets] other_drain other_gate other_source
+                if {$other ni $done && ($other_drain eq $net || $other_source eq $net)} {
+                    lappend next $other
+                }
+            }
+            if {[llength $next] != 1} {
+                error "[dict get $subckt name]: net $net of the Z source is not a plain series joint"
+            }
+            set current [lindex $next 0]
+        }
+        lappend strings [list $string $net [expr {$width / $length}]]
+    }
+    set stray [list]
+    foreach device $members {
+        if {$device ni $done} {
+            lappend stray $device
+        }
+    }
+    if {[llength $stray] > 0} {
+        error "[dict get $subckt name]: Z source devices on no string from z: [lsort $stray]"
+    }
+
+    # one supply and one gate for all strings
+    set aspect 0.0
+    set supplies [list]
+    set gates [list]
+    foreach string $strings {
+        lassign $string names supply string_aspect
+        set aspect [expr {$aspect + $string_aspect}]
+        lappend supplies $supply
+        foreach device $names {
+            lappend gates [lindex [dict get $devices $device nets] 1]
+        }
+    }
+    if {[llength [lsort -unique $supplies]] != 1 || [llength [lsort -unique $gates]] != 1} {
+        error "[dict get $subckt name]: the Z source strings share no single supply and gate"
+    }
+    return [list [lsort $members] $aspect]
+}
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+proc ::felqo::check::describe {entry} {
+    return "[dict get $entry model] [dict get $entry nets] [lsort -stride 2 [dict get $entry parameters]]"
+}
+
+# Compare two conveyor subcircuits. Returns a dictionary with pass and
+# lines, one line for each device that is missing or differs.
+proc ::felqo::check::ccii_pair {plain long} {
+    variable aspect_tolerance
+    set plain_name [dict get $plain name]
+    set long_name [dict get $long name]
+    set lines [list]
+    set pass 1
+
+    if {[dict get $plain ports] ne [dict get $long ports]} {
+        lappend lines "FAIL, ports differ: $plain_name ([dict get $plain ports]), $long_name ([dict get $long ports])"
+        set pass 0
+    }
+    lassign [z_source $plain] plain_z plain_aspect
+    lassign [z_source $long] long_z long_aspect
+
+    # every device outside the Z source on the same nets
+    set plain_rest [dict remove [dict get $plain devices] {*}$plain_z]
+    set long_rest [dict remove [dict get $long devices] {*}$long_z]
+    foreach device [lsort [dict keys $plain_rest]] {
+        if {![dict exists $long_rest $device]} {
+            lappend lines "FAIL, $device only in $plain_name: [describe [dict get $plain_rest $device]]"
+            set pass 0
+        } elseif {[describe [dict get $plain_rest $device]] ne [describe [dict get $long_rest $device]]} {
+            lappend lines "FAIL, $device differs: $plain_name [describe [dict get $plain_rest $device]], $long_name [describe [dict get $long_rest $device]]"
+            set pass 0
+        }
+    }
+    foreach device [lsort [dict keys $long_rest]] {
+        if {![dict exists $plain_rest $device]} {
+            lappend lines "FAIL, $device only in $long_name: [describe [dict get $long_rest $device]]"
+            set pass 0
+        }
+    }
+
+    # Z sources of one W/L, so one current
+    if {abs($long_aspect / $plain_aspect - 1.0) > $aspect_tolerance} {
+        lappend lines [format "FAIL, Z source W/L differs: %s %.4g, %s %.4g" $plain_name $plain_aspect $long_name $long_aspect]
+        set pass 0
+    }
+    if {$pass} {
+        lappend lines [format "PASS, %d devices alike outside the Z source; Z source %s %d devices, %s %d devices, W/L %.4g" \
+            [dict size $plain_rest] $plain_name [llength $plain_z] $long_name [llength $long_z] $plain_aspect]
+    }
+    return [dict create pass $pass lines $lines]
+}
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+proc ::felqo::check::ccii_pair_main {arguments} {
+    set report {}
+    if {[lindex $arguments 0] eq "-report"} {
+        set report [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] != 2} {
+        puts stderr "usage: tclsh checks/ccii_pair.tcl \[-report FILE\] PLAIN LONG_Z"
+        return 2
+    }
+    if {[catch {
+        set result [ccii_pair [read_subckt [lindex $arguments 0]] [read_subckt [lindex $arguments 1]]]
+    } message]} {
+        puts stderr "ccii_pair: $message"
+        return 2
+    }
+    set lines [lmap line [dict get $result lines] {string cat "ccii_pair: " $line}]
+    return [finish $lines [expr {![dict get $result pass]}] $report]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::felqo::check::ccii_pair_main $::argv]
+}

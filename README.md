@@ -15,7 +15,7 @@ oscillator with optimized CCII" (Informacije MIDEM, 2016), built as a 400 to
 Two commands set up a fresh machine of the `chip` kind, where the EDA tools
 and the kit are already installed:
 
-    apt-get install -y --no-install-recommends make tcl8.6
+    apt-get install -y --no-install-recommends make tcl8.6 patch
     export PDK_ROOT=/opt/pdk
 
 Then `make` builds every view and `make test` passes the tests:
@@ -24,10 +24,13 @@ Then `make` builds every view and `make test` passes the tests:
     make test     # unit tests, studies, own checks, signoff run signoff/qosc.toml
 
 `.ci/run` does the same on a clean clone, with an empty HOME, and prints the
-open items of `signoff/pending`. `make checks` runs the own layout checks
-alone, `make budget` measures the run times that `doc/run_budget.rst`
-records, and `make characterise` runs the conveyor benches that
-`doc/ccii.rst` reports (into `build/characterise/`).
+open items of `signoff/pending`. `make help` lists every target with a line
+each. `make checks` runs the own checks alone, `make budget` measures the
+run times that `doc/run_budget.rst` records, and `make characterise` runs
+the conveyor benches that `doc/ccii.rst` reports (into `build/characterise/`).
+A failed build step prints the project's own error line first (for a
+description, the structure and its key), then the last lines of the tool's
+log under `build/log/`.
 
 ## 2 Tools
 
@@ -61,7 +64,7 @@ on this machine, so none is replaced.
 | `cells/` | hand-written schematics of the circuit cells: the conveyors `ccii` and `ccii_lz` |
 | `structures/` | one description for each matched structure |
 | `benches/` | ngspice decks and their post scripts (`ccii_op`, `ccii_ac`, `ccii_post.tcl`); `benches/study/` and `benches/matching/` hold decks that no block signs off |
-| `checks/` | own layout checks: centroid, guard ring, LU.b, wide-metal spacing |
+| `checks/` | own checks: centroid, guard ring, LU.b, wide-metal spacing on the tilings; the conveyor pair (`ccii` and `ccii_lz` alike outside the Z source) |
 | `signoff/` | `qosc.toml`, the locked `qosc.limits.toml`, and `pending` |
 | `tests/` | `run.tcl`, the test files, `cases/` (inputs written here), `faults/` (planted patches) and `misses` |
 | `doc/` | the library datasheet, own checks, design review table, bench rules and run budget |
