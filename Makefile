@@ -159,7 +159,6 @@ characterise:
 	@mkdir -p $(CHARACTERISE)
 	$(call CHARACTERISE_SIM,ccii_ac,--corner tt --schematic --samples 0 --at $(SWEEP),ccii_ac_sweep)
 	$(call CHARACTERISE_SIM,ccii_op,--corner tt --schematic --samples 0 --at $(SWEEP),ccii_op_sweep)
-	$(call CHARACTERISE_SIM,ccii_ac,--corner tt --schematic --samples 0 --at $(SWEEP) --at lz=1,ccii_lz_ac_sweep)
 	$(call CHARACTERISE_SIM,ccii_ac,--schematic,ccii_ac)
 	$(call CHARACTERISE_SIM,ccii_op,--schematic,ccii_op)
 

@@ -122,8 +122,19 @@ difference, and LVS sees it, because the two cells differ in their devices.
        unit's length at the unit's density
      - a Z on node 1 or node 5 (finding R15)
 
-Both cells are signed off as schematics for now. Their layout is not built
-yet, and every row below holds the schematic (Section 6).
+Both cells are held to the same rows (Section 6), because ``ccii_lz`` is
+the conveyor on node 1 and node 5 of the oscillator. Both are signed off as
+schematics for now. Their layout is not built yet, and every row below
+holds the schematic.
+
+The conveyor pair check (``checks/ccii_pair.tcl``, run by ``make checks``)
+reads both schematics and fails when any device outside the Z source is
+missing from one of them, or sits on other nets, or has other parameters.
+It finds the Z source from net z over PMOS channels up to a port, so it
+also fails when the W/L of the two Z sources differ by more than one part
+in 10⁶ (35.56 in both, two parallel units against four strings of two
+units in series). It refuses a missing file, a line that is not a known
+device and a Z-source net that reaches any other device.
 
 3 Expressions
 =============
@@ -325,6 +336,10 @@ driven into X, and scales the bias by Rx/target until Rx is within 0.1% of
 its first guess of 0.3 V/rx_target). A parameter ``ic_fixed`` sets Ic
 directly and skips the search. Y and Z sit at VCM = 1.50 V.
 
+Both decks take a parameter ``lz``. With ``lz = 1`` the device under test
+is ``ccii_lz`` and otherwise ``ccii``, so every row runs on both cells with
+one deck each.
+
 ``benches/ccii_op.sp`` prints the offset \|Vx − Vy| with X open, the
 collector-emitter and base-collector bias of every HBT member, Vds − Vdsat
 of every bias unit, the supply current with the bias input (``idd_ma``,
@@ -349,8 +364,8 @@ points, and the lags from AC analyses, as listed in the following table.
    * - ``lag_fol_deg``, ``lag_mir_deg``
      - the same at the band frequency 400 MHz·1004 Ω/rx_target, which is
        400 MHz at 1004 Ω and 800 MHz at 502 Ω
-   * - ``rz_800_ohm``, ``rz_lz_800_ohm``
-     - 1/Re(Iz/Vz) at 800 MHz, X open, of ``ccii`` and of ``ccii_lz``
+   * - ``rz_800_ohm``
+     - 1/Re(Iz/Vz) at 800 MHz, X open
 
 The figures at 1 MHz are taken from two operating points, because the
 npn13G2 model self-heats and ngspice's AC analysis gives its thermal term
@@ -364,7 +379,13 @@ above that pole.
 ``benches/ccii_post.tcl`` reads each run's log. For ``ccii_op`` it prints
 the largest collector-emitter bias (``vce_max_v``), the largest forward
 base-collector bias (``vbc_max_v``) and the smallest bias margin
-(``margin_min_v``). For ``ccii_ac`` it prints the expressions of Section 3
+(``margin_min_v``). The deck prints ``long_z``, which tells the post how
+many Z-source margins to expect: two units in ``ccii``, four strings in
+``ccii_lz``. A string of ``ccii_lz`` counts as one long device, so its
+margin is that of the drain-side unit, and the unit at VDD, which runs in
+triode by design, has none. In ``ccii_ac`` the Z-source conductance of a
+string is 1/(rd + rs + (gm + gmb)·rd·rs), with rd and rs the output
+resistances of the drain-side and the VDD-side unit. For ``ccii_ac`` it prints the expressions of Section 3
 at the simulated operating point (member currents, β of a Q3 unit, the
 output conductances and the temperature) and ``rx_ratio``, the simulated Rx
 over the expression's. The expressions take the unit re and rb of the
@@ -384,7 +405,8 @@ never with a failed measure. ``tests/test_ccii.tcl`` runs both decks on a
 copy of the cell whose sinks and PMOS feed are cut from ``ibias``, and
 ``ccii_op`` at 0.8 V and 1.4 V of supply, and checks these numbers. It also
 runs both decks at tt and 502 Ω and checks the found Ic, α, the gain, the
-Rx ratio and the sense of the lags. For the figures that the post computes
+Rx ratio and the sense of the lags, and runs ``ccii_op`` on ``ccii_lz`` for
+the four string margins. For the figures that the post computes
 (VCE, margin and Rx ratio) it checks that a value just past each limit of
 ``signoff/qosc.toml`` comes out past it, that the worst device is picked
 with the worst value first and last, and that each missing or garbled input
@@ -398,7 +420,7 @@ at both band points (``at = {rx_target = [1004, 502]}``), because the
 conveyors of the V1-to-V5 path need Rx = 1004 Ω at 400 MHz and 502 Ω at
 800 MHz (architecture, Section 5.6), and each bench finds the Ic that gives
 that Rx at its corner. The rows are listed in the following table, with
-the worst value on the schematic from ``make characterise`` on 11da766
+the worst value on the schematic from ``make characterise`` on cf55751
 (the same values as in the whole ``signoff run``).
 
 .. list-table::
@@ -445,12 +467,12 @@ the worst value on the schematic from ``make characterise`` on 11da766
      - ``ccii_op.offset_mv``, 40 samples at tt
      - at most 5 mV
      - as ``ccii_offset_mv``
-     - missed: 11.9 mV
+     - missed: 13.2 mV
    * - ``ccii_alpha_mc``
      - ``ccii_ac.alpha``, 40 samples at tt
      - 0.98 to 1.02
      - as ``ccii_alpha``
-     - missed: 0.790
+     - missed: 0.798
    * - ``ccii_follower_lag_deg`` (stretch)
      - ``ccii_ac.lag_fol_deg``
      - at most 3°
@@ -462,9 +484,63 @@ the worst value on the schematic from ``make characterise`` on 11da766
      - per-conveyor target of finding R11
      - missed: 4.40°, slow_hot, 800 MHz
 
-Every row stands in ``signoff/pending`` while the cell has no layout. The
-two mismatch rows and the two lag rows are also missed on the schematic, and
-their pending rows give the best figure. The unit counts that set the
+Each row has a twin for ``ccii_lz`` (``ccii_lz_offset_mv`` and so on, with
+``cell = "ccii_lz"`` and ``lz = 1``), with the same figure and limit. The
+``ccii_lz`` rows are listed in the following table, with the worst value on
+the schematic from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst on the schematic
+     - Against ``ccii``
+   * - ``ccii_lz_offset_mv``
+     - 2.84 mV, slow_hot, 502 Ω
+     - the same, because Z is held
+   * - ``ccii_lz_vce_max_v``
+     - 1.250 V, fast_cold
+     - the same
+   * - ``ccii_lz_margin_v``
+     - 0.341 V, slow_hot, 502 Ω, on the Z strings
+     - 0.028 V less
+   * - ``ccii_lz_alpha``
+     - 0.9898, slow_hot, 502 Ω
+     - the same within 10⁻⁶
+   * - ``ccii_lz_beta``
+     - 0.9930, slow_hot, 502 Ω
+     - the same
+   * - ``ccii_lz_rx_ratio``
+     - 0.989 at fast_cold, 1.013 at slow_hot, both 502 Ω
+     - the same
+   * - ``ccii_lz_offset_mc_mv``
+     - missed: 11.9 mV
+     - another draw of the same loop (Section 9)
+   * - ``ccii_lz_alpha_mc``
+     - missed: 0.790
+     - another draw of the same mirror (Section 9)
+   * - ``ccii_lz_follower_lag_deg`` (stretch)
+     - missed: 10.25°, slow_hot, 400 MHz
+     - 0.16° to 0.40° less
+   * - ``ccii_lz_mirror_lag_deg`` (stretch)
+     - missed: 4.54°, slow_hot, 800 MHz
+     - 0.13° to 0.14° more
+
+The loop and the bias of the two cells are alike, so the rows that do not
+look at Z agree to the printed digit. The long Z strings add drain
+capacitance at Z, which moves the mirror lag, and their VDD-side units
+take part of the PMOS headroom, which lowers the Z margin. The follower lag
+falls because the eight Z units double the gate area on the PMOS gate line
+(12 units against 6), which filters the B signal that QR carries into that
+line (Section 11). A copy of ``ccii`` with 0.4 pF added from the gate line
+to VDD shows the same trend, 9.42° against 9.94° at tt and 400 MHz (one
+``signoff sim`` run of ``ccii_ac`` on a scratch copy of cf55751, not
+committed). Filtering the gate line is one of the levers of the path lag
+study.
+
+Every row stands in ``signoff/pending`` while the cells have no layout. The
+two mismatch rows and the two lag rows of each cell are also missed on the
+schematic, and their pending rows give the best figure. The unit counts that set the
 mismatch and the lag levers belong to the path lag study, which weighs lag
 against matching.
 
@@ -556,7 +632,9 @@ Ry and Rz, where the expressions hold only the bias conductances and the
 Early voltage: the static Rz carries the thermal output conductance of Q5,
 and the reference feed cancels about half of the A load, so Q1's own output
 conductance counts in Ry as much as the bias does. At 800 MHz, above the thermal pole, Rz of ``ccii`` is
-127 kΩ to 246 kΩ over the sweep (``rz_800_ohm``).
+127 kΩ to 246 kΩ over the sweep (``rz_800_ohm``). The static Rz of
+``ccii_lz`` at the same five currents is 2128, 869, 488, 224 and 131 kΩ
+(``make characterise`` on cf55751, its runs with ``lz = 1``).
 
 The lags are listed in the following table.
 
@@ -702,7 +780,10 @@ Ic that its corner needs for the band point. The 400 MHz point is Rx =
      - 0.506
 
 The lags at the other frequency of each point, and the Z figures, are
-listed in the following table, with Ry. The Z loss lead on node 5 is
+listed in the following table, with Ry. The ``ccii_lz`` columns come from
+its own runs (``lz = 1``) of ``make characterise`` on cf55751 at the same
+Ic, and repeat the figures that 11da766 took from a second instance beside
+``ccii``. The Z loss lead on node 5 is
 atan(1/(ω·C5·Rz)), so with C5 = 0.12 pF an Rz of 129 kΩ at 800 MHz is a
 lead of 0.74°.
 
@@ -781,35 +862,55 @@ on the PMOS sources at slow_hot and 800 MHz.
 9 Mismatch
 ==========
 
-The rows ``ccii_offset_mc_mv`` and ``ccii_alpha_mc`` run 40 samples at tt
-(seeds 1 to 40, the kit's mismatch sections), each sample with its own
-search. The figures below are from ``make characterise`` on 11da766 and are
-listed in the following table.
+The mismatch rows of both cells run 40 samples at tt (seeds 1 to 40, the
+kit's mismatch sections), each sample with its own search. The figures
+below are from ``make characterise`` on cf55751 and are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, 40 samples
-     - 400 MHz point (1004 Ω)
-     - 800 MHz point (502 Ω)
+     - ``ccii``, 1004 Ω
+     - ``ccii``, 502 Ω
+     - ``ccii_lz``, 1004 Ω
+     - ``ccii_lz``, 502 Ω
    * - offset Vx − Vy, mean and σ
+     - −2.15 mV, 5.04 mV
+     - −2.26 mV, 4.94 mV
      - +0.89 mV, 5.21 mV
      - +0.63 mV, 5.11 mV
    * - offset, worst
+     - −13.11 mV
+     - −13.19 mV
      - −11.94 mV
      - −11.78 mV
    * - α, mean and σ
+     - 0.977, 0.087
+     - 0.976, 0.087
      - 1.005, 0.098
      - 1.005, 0.097
    * - α, range
+     - 0.798 to 1.161
+     - 0.798 to 1.160
      - 0.790 to 1.189
      - 0.790 to 1.188
    * - Z error current, σ and worst
-     - 5.18 µA, −12.8 µA
-     - 10.4 µA, −23.4 µA
+     - 4.78 µA, −10.6 µA
+     - 9.36 µA, −19.8 µA
+     - 5.21 µA, −12.4 µA
+     - 10.40 µA, −22.6 µA
    * - Ic found, range
+     - 189 to 244 µA
+     - 399 to 505 µA
      - 190 to 240 µA
      - 399 to 501 µA
+
+The two cells hold the same loop, so their spreads are two draws of one
+distribution. The values that a seed draws for a device depend on the
+cells that the deck names, and since cf55751 both decks name both cells.
+The figures that 11da766 gave for ``ccii`` (σ 5.21 mV and 5.11 mV, α 0.790
+to 1.189) now come out for ``ccii_lz``, and ``ccii`` draws a new set.
 
 The spread comes from the HBTs. The kit draws one area value for each
 npn13G2 instance, and Q1 and Q2 are one unit each and Q4 and Q5 two units

@@ -306,3 +306,18 @@ for none, and what covers it.
      - degrades the tests
      - A live case at tt and 502 Ω checks the found Ic, α, the gain, the Rx ratio and the sense of the lags.
      - Test ``ccii_ac at 502 ohm and tt holds its rows and lags in their sense``.
+   * - C8
+     - A fault draw at review (16 single-line changes from a fixed seed, each tested by ``make test`` in a copy) left one change alive: a D3 unit dropped from ``ccii_lz``. No row measured ``ccii_lz``, so a defect in its loop that still converged passed. A Q5 unit dropped from it was caught only because the unbiased test cell failed to converge.
+     - degrades the rows of the node-1 and node-5 conveyor
+     - Every conveyor row runs on ``ccii_lz`` too, as a row of its own (``ccii_lz_*``, ``lz = 1`` in both benches), and the conveyor pair check fails when the two schematics differ outside the Z source or when the two Z sources differ in W/L.
+     - The ``ccii_lz_*`` rows of every ``signoff run``; ``make checks`` (``checks/ccii_pair.tcl``); tests ``a D3 unit dropped from ccii_lz fails the pair check`` and ``a Q5 unit dropped from ccii_lz fails the pair check``, on the planted patches ``tests/faults/lz_drop_d3_unit.patch`` and ``tests/faults/lz_drop_q5_unit.patch``.
+   * - C9
+     - A failed layout step printed the last lines of the Magic log, where the tool's start-up lines came before the project's own error, so the structure and key that failed were easy to miss.
+     - degrades the build messages
+     - The layout, netlist and PCell steps write their own error as a ``felqo:`` line, and ``lib/step.sh`` prints those lines first, then the rest of the log's end.
+     - Test ``a failed layout step prints the structure and key before Magic's lines``.
+   * - C10
+     - The README named no list of the make targets.
+     - degrades the set-up
+     - ``make help`` lists every target with a line each, and the README names it.
+     - Test ``make help names every phony target``.

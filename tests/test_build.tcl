@@ -67,3 +67,15 @@ case "a step whose command fails fails" {
     expect {$code != 0} "step passed"
     expect {[string first "felqo: hbt_pair: layout failed" $output] >= 0} "output: $output"
 }
+
+case "make help names every phony target" {
+    lassign [make help] code output
+    expect {$code == 0} "make help failed: $output"
+    regexp -line {^\.PHONY:(.*)$} [read_text [file join $root Makefile]] -> targets
+    foreach target $targets {
+        if {$target in {all help}} {
+            continue
+        }
+        expect {[regexp "(^|\[ ,\])$target\[ ,.\]" $output]} "make help lacks $target"
+    }
+}
