@@ -107,30 +107,43 @@ finding R8 in ``doc/design_review.rst``.
 5 Conveyor benches
 ==================
 
-The conveyor benches ``ccii_op`` and ``ccii_ac`` run on the ``ccii``
-schematic at both band points (1004 Ω and 502 Ω), each with its own search
-for Ic. The times below are wall times of ``signoff sim signoff/qosc.toml
-BENCH --corner CORNER --schematic --samples 0`` under ``taskset -c 0`` on
-commit 735cf1a, so each holds two runs and the start of ``signoff``, about
-0.6 s (the ``mirror`` bench alone took 0.70 s). They are listed in the
-following table.
+The conveyor benches ``ccii_op`` and ``ccii_ac`` run on the ``ccii`` and
+the ``ccii_lz`` schematic (``lz = 0`` and ``lz = 1``) at both band points
+(1004 Ω and 502 Ω), each with its own search for Ic. The times below are
+wall times of ``signoff sim signoff/qosc.toml BENCH --corner CORNER
+--schematic --samples 0 --at rx_target=1004,502 --at lz=N`` under
+``taskset -c 4`` on commit 2ab47ea, so each holds two runs and the start of
+``signoff``, about 0.6 s. They are listed in the following table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench, cell
      - tt (s)
      - slow_hot (s)
      - fast_cold (s)
-   * - ``ccii_op``, two runs
-     - 1.56
-     - 2.06
-     - 1.48
-   * - ``ccii_ac``, two runs
-     - 4.73
-     - 9.57
-     - 3.92
+   * - ``ccii_op``, ``ccii``, two runs
+     - 1.79
+     - 2.43
+     - 1.71
+   * - ``ccii_op``, ``ccii_lz``, two runs
+     - 1.66
+     - 2.93
+     - 1.64
+   * - ``ccii_ac``, ``ccii``, two runs
+     - 2.83
+     - 5.26
+     - 2.40
+   * - ``ccii_ac``, ``ccii_lz``, two runs
+     - 2.42
+     - 5.33
+     - 2.24
 
-The sign-off runs each bench 86 times: three corners at two points, and 40
-mismatch samples at tt at two points. ``signoff run signoff/qosc.toml
---only spec`` took 130 s under ``taskset -c 0,1`` on commit 735cf1a.
+``ccii_ac`` took 4.73 s, 9.57 s and 3.92 s on 735cf1a, when it also held a
+``ccii_lz`` instance for its Rz. That instance went when ``ccii_lz`` got
+runs of its own.
+
+The sign-off runs each bench 172 times: two cells, three corners at two
+points, and 40 mismatch samples at tt at two points. ``signoff run
+signoff/qosc.toml --only spec`` took 147 s under ``taskset -c 0,1`` on
+commit 2ab47ea (130 s on 735cf1a, with ``ccii`` alone).
