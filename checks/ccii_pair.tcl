@@ -54,9 +54,7 @@ proc ::felqo::check::read_subckt {path} {
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        if {[catch {set words [split [regsub -all {\s+} $line " "] " "]}]} {
-            error "$path:$number: unreadable line"
-        }
+        set words [split [regsub -all {\s+} $line " "] " "]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt"} {
             if {$name ne ""} {
@@ -129,14 +127,19 @@ proc ::felqo::check::read_subckt {path} {
 # Z source
 # ---------------------------------------------------------------------------
 
-# Size value in metres from a SPICE number such as 16u or 0.9u.
-proc ::felqo::check::metres {value} {
+# Size in metres of parameter KEY of a device, from a SPICE number such as
+# 16u or 0.9u.
+proc ::felqo::check::metres {device entry key} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![dict exists $entry parameters $key]} {
+        error "$device has no $key"
+    }
+    set value [dict get $entry parameters $key]
     if {[regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$} [string tolower $value] -> number suffix]
             && [string is double -strict $number]} {
         return [expr {$number * ($suffix eq "" ? 1.0 : [dict get $scale $suffix])}]
     }
-    error "size '$value' is not a number"
+    error "$device: $key '$value' is not a size"
 }
 
 # The PMOS devices whose channels lead from net z to a port, through nets
@@ -201,7 +204,7 @@ proc ::felqo::check::z_source {subckt} {
         if {$drain ne "z" && $source ne "z"} {
             continue
         }
-        set width [metres [dict get $entry parameters w]]
+        set width [metres $device $entry w]
         set length 0.0
         set string [list]
         set net z
@@ -209,10 +212,10 @@ proc ::felqo::check::z_source {subckt} {
         while {1} {
             set entry [dict get $devices $current]
             lassign [dict get $entry nets] drain gate source
-            if {[metres [dict get $entry parameters w]] != $width} {
+            if {[metres $current $entry w] != $width} {
                 error "[dict get $subckt name]: $current is not as wide as the rest of its string"
             }
-            set length [expr {$length + [metres [dict get $entry parameters l]]}]
+            set length [expr {$length + [metres $current $entry l]}]
             lappend string $current
             lappend done $current
             set net [expr {$drain eq $net ? $source : $drain}]

@@ -99,6 +99,8 @@ The whole runs are given in the following table.
      - 83.0
    * - ``.ci/run`` on a clean clone of 1cfef88, empty HOME, ``taskset -c 0,1``, with the conveyor rows (spec group 132 s)
      - 201.7
+   * - ``.ci/run`` on a clean clone of aa77582, empty HOME, ``taskset -c 0,1``, with the ``ccii_lz`` rows
+     - 237.1
 
 No bench of the oscillator exists yet, so the transient budget of the plan
 (about 130 runs of about 30 s each) is not measured. It is the open part of

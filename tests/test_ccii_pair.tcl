@@ -132,6 +132,16 @@ case "the pair check refuses a device of no known model" {
     script_refused [pair $plain_cell $long] "has no known model"
 }
 
+case "the pair check refuses a Z-source unit without a length" {
+    set long [edited_cell $long_cell garbled_length {^(XMZT_2\s+.*) l=0\.9u} {\1}]
+    script_refused [pair $plain_cell $long] "XMZT_2 has no l"
+}
+
+case "the pair check refuses a Z-source unit of a garbled width" {
+    set long [edited_cell $long_cell garbled_width {^(XMZB_3\s+.*)w=16u} {\1w=16q}]
+    script_refused [pair $plain_cell $long] "XMZB_3: w '16q' is not a size"
+}
+
 case "the pair check refuses a file with no subcircuit" {
     set text [garbled_file [file join $scratch no_subckt.spice] "* nothing here"]
     script_refused [pair $plain_cell $text] "no .subckt"
