@@ -142,124 +142,74 @@ proc ::felqo::check::metres {device entry key} {
     error "$device: $key '$value' is not a size"
 }
 
-# The PMOS devices whose channels lead from net z to a port, through nets
-# that nothing else touches. Returns {devices aspect}, where aspect is the
-# W/L of the network between z and the supply: parallel units add, and a
-# string in series counts as one device of the summed length.
+# The PMOS strings that lead from net z to a port, each inner net joining
+# exactly two units of one string. Returns {devices aspect}, where aspect is
+# the W/L of the source: strings add, and a string counts as one device of
+# its summed length.
 proc ::felqo::check::z_source {subckt} {
+    set name [dict get $subckt name]
     set ports [dict get $subckt ports]
     set devices [dict get $subckt devices]
     if {"z" ni $ports} {
-        error "[dict get $subckt name] has no port z"
+        error "$name has no port z"
     }
 
-    # grow from z over PMOS channels until a port is reached
     set members [list]
-    set inner [list]
-    set frontier {z}
-    while {[llength $frontier] > 0} {
-        set net [lindex $frontier 0]
-        set frontier [lrange $frontier 1 end]
-        dict for {device entry} $devices {
-            if {[dict get $entry model] ne "sg13_hv_pmos" || $device in $members} {
-                continue
-            }
-            lassign [dict get $entry nets] drain gate source bulk
-            if {$drain ne $net && $source ne $net} {
-                continue
-            }
-            lappend members $device
-            set other [expr {$drain eq $net ? $source : $drain}]
-            if {$other ni $ports && $other ni $inner} {
-                lappend inner $other
-                lappend frontier $other
-            }
-        }
-    }
-    if {[llength $members] == 0} {
-        error "[dict get $subckt name]: no PMOS device on z"
-    }
-
-    # inner nets belong to the Z source alone
-    dict for {device entry} $devices {
-        if {$device in $members} {
-            continue
-        }
-        foreach net [dict get $entry nets] {
-            if {$net in $inner} {
-                error "[dict get $subckt name]: net $net of the Z source also reaches $device"
-            }
-        }
-    }
-
-    # series strings: every inner net joins exactly two members
-    set strings [list]
-    set done [list]
-    foreach device $members {
-        if {$device in $done} {
-            continue
-        }
-        set entry [dict get $devices $device]
+    set aspect 0.0
+    set supplies [list]
+    set gates [list]
+    dict for {head entry} $devices {
         lassign [dict get $entry nets] drain gate source
-        if {$drain ne "z" && $source ne "z"} {
+        if {[dict get $entry model] ne "sg13_hv_pmos" || "z" ni [list $drain $source]} {
             continue
         }
-        set width [metres $device $entry w]
+
+        # one string, from z to a port
+        set width [metres $head $entry w]
         set length 0.0
-        set string [list]
         set net z
-        set current $device
+        set current $head
         while {1} {
+            if {$current in $members} {
+                error "$name: the Z source reaches $current twice"
+            }
             set entry [dict get $devices $current]
             lassign [dict get $entry nets] drain gate source
             if {[metres $current $entry w] != $width} {
-                error "[dict get $subckt name]: $current is not as wide as the rest of its string"
+                error "$name: $current is not as wide as the rest of its string"
             }
             set length [expr {$length + [metres $current $entry l]}]
-            lappend string $current
-            lappend done $current
+            lappend members $current
+            lappend gates $gate
             set net [expr {$drain eq $net ? $source : $drain}]
             if {$net in $ports} {
                 break
             }
-            set next [list]
-            foreach other $members {
-                lassign [dict get $devices $other nets] other_drain other_gate other_source
-                if {$other ni $done && ($other_drain eq $net || $other_source eq $net)} {
-                    lappend next $other
+            set touching [list]
+            dict for {other other_entry} $devices {
+                if {$other ne $current && $net in [dict get $other_entry nets]} {
+                    lappend touching $other
                 }
             }
-            if {[llength $next] != 1} {
-                error "[dict get $subckt name]: net $net of the Z source is not a plain series joint"
+            if {[llength $touching] != 1} {
+                error "$name: net $net of the Z source reaches [join [lsort $touching] {, }] besides $current"
             }
-            set current [lindex $next 0]
+            set current [lindex $touching 0]
+            lassign [dict get $devices $current nets] drain gate source
+            if {[dict get $devices $current model] ne "sg13_hv_pmos" || $net ni [list $drain $source]} {
+                error "$name: net $net of the Z source reaches $current, which is no PMOS channel"
+            }
         }
-        lappend strings [list $string $net [expr {$width / $length}]]
+        lappend supplies $net
+        set aspect [expr {$aspect + $width / $length}]
     }
-    set stray [list]
-    foreach device $members {
-        if {$device ni $done} {
-            lappend stray $device
-        }
-    }
-    if {[llength $stray] > 0} {
-        error "[dict get $subckt name]: Z source devices on no string from z: [lsort $stray]"
+    if {[llength $members] == 0} {
+        error "$name: no PMOS device on z"
     }
 
     # one supply and one gate for all strings
-    set aspect 0.0
-    set supplies [list]
-    set gates [list]
-    foreach string $strings {
-        lassign $string names supply string_aspect
-        set aspect [expr {$aspect + $string_aspect}]
-        lappend supplies $supply
-        foreach device $names {
-            lappend gates [lindex [dict get $devices $device nets] 1]
-        }
-    }
     if {[llength [lsort -unique $supplies]] != 1 || [llength [lsort -unique $gates]] != 1} {
-        error "[dict get $subckt name]: the Z source strings share no single supply and gate"
+        error "$name: the Z source strings share no single supply and gate"
     }
     return [list [lsort $members] $aspect]
 }

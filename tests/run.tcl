@@ -108,6 +108,20 @@ proc ::test::garbled_file {path text} {
     return [write_text $path $text\n]
 }
 
+# Run a Tcl check script of checks/; return its exit status and output.
+proc ::test::run_check {script args} {
+    variable root
+    return [run_command tclsh [file join $root checks $script] {*}$args]
+}
+
+proc ::test::expect_status {result wanted fragments} {
+    lassign $result status output
+    expect {$status == $wanted} "exit status $status, not $wanted: $output"
+    foreach fragment $fragments {
+        expect {[string first $fragment $output] >= 0} "output lacks '$fragment': $output"
+    }
+}
+
 # A check script's refusal: exit status 2, the fragment in its output, and
 # no PASS that could be read as a verdict.
 proc ::test::script_refused {result fragment} {

@@ -10,17 +10,12 @@ set plain_cell [file join $root cells ccii.spice]
 set long_cell [file join $root cells ccii_lz.spice]
 
 proc ::test::pair {plain long} {
-    variable root
-    return [run_command tclsh [file join $root checks ccii_pair.tcl] $plain $long]
+    return [run_check ccii_pair.tcl $plain $long]
 }
 
 proc ::test::pair_fails {result fragments} {
-    lassign $result status output
-    expect {$status == 1} "exit status $status, not 1: $output"
-    foreach fragment $fragments {
-        expect {[string first $fragment $output] >= 0} "output lacks '$fragment': $output"
-    }
-    expect {[string first PASS $output] < 0} "a failure reads as a pass: $output"
+    expect_status $result 1 $fragments
+    expect {[string first PASS [lindex $result 1]] < 0} "a failure reads as a pass: [lindex $result 1]"
 }
 
 # Copy of cells/ with one planted patch of tests/faults applied.
@@ -149,5 +144,5 @@ case "the pair check refuses a file with no subcircuit" {
 
 case "the pair check refuses a Z-source net that reaches another device" {
     set long [edited_cell $long_cell long_zs_shared {^(XMA_2\s+)a } {\1zs1 }]
-    script_refused [pair $plain_cell $long] "net zs1 of the Z source also reaches XMA_2"
+    script_refused [pair $plain_cell $long] "net zs1 of the Z source reaches XMA_2, XMZT_1 besides XMZB_1"
 }

@@ -20,20 +20,6 @@ proc ::test::planted {name args} {
     return $out
 }
 
-# Run a check script; return its exit status and output.
-proc ::test::run_check {script args} {
-    variable root
-    return [run_command tclsh [file join $root checks $script] {*}$args]
-}
-
-proc ::test::expect_status {result wanted fragments} {
-    lassign $result status output
-    expect {$status == $wanted} "exit status $status, not $wanted: $output"
-    foreach fragment $fragments {
-        expect {[string first $fragment $output] >= 0} "output lacks '$fragment': $output"
-    }
-}
-
 # units text of a case file, comments dropped
 proc ::test::units_case {name} {
     variable root
