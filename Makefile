@@ -23,7 +23,7 @@ CHECK_TOOLS := $(wildcard checks/*.tcl checks/*.py)
 STEP       := lib/step.sh
 LOG        := $(BUILD)/log
 
-.PHONY: all help study test unit checks centroids rings latchup widemetal conveyors signoff budget characterise clean
+.PHONY: all help study test unit checks centroids rings latchup widemetal conveyors signoff budget characterise path-units clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(SPICE)
@@ -36,6 +36,7 @@ help:
 	@echo "make study         study decks of benches/study and the quad gradient study"
 	@echo "make signoff       signoff run signoff/qosc.toml"
 	@echo "make characterise  conveyor sweeps and corner runs on the schematic, for doc/ccii.rst"
+	@echo "make path-units    path conveyor with 1 to 4 output mirror units (build/path_units/table.txt)"
 	@echo "make budget        wall time of build, checks, tests and sign-off (build/budget/times.txt)"
 	@echo "make clean         remove build/"
 	@echo "Single checks: make centroids, rings, latchup, widemetal or conveyors."
@@ -95,7 +96,7 @@ CENTROIDS   := $(STRUCTURES:%=$(BUILD)/checks/%.centroid)
 RINGS       := $(STRUCTURES:%=$(BUILD)/checks/%.guard_ring)
 LATCHUP     := $(STRUCTURES:%=$(BUILD)/checks/%.lu_b)
 WIDE_METAL  := $(STRUCTURES:%=$(BUILD)/checks/%.wide_metal)
-CCII_PAIR   := $(BUILD)/checks/ccii.pair
+CCII_PAIR   := $(BUILD)/checks/ccii.pair $(BUILD)/checks/ccii_p.pair
 
 checks: centroids rings latchup widemetal conveyors
 	@cat $(CENTROIDS) $(RINGS) $(LATCHUP) $(WIDE_METAL) $(CCII_PAIR)
@@ -122,10 +123,10 @@ $(BUILD)/checks/%.wide_metal: $(BUILD)/gds/%.gds $(CHECK_TOOLS)
 	@$(STEP) $* wide_metal $@ $(LOG)/$*.wide_metal.log -- \
 	    $(PYTHON_EXE) checks/wide_metal.py gds=$< cell=$* report=$@
 
-# ccii_lz differs from ccii only in its Z source
-$(CCII_PAIR): cells/ccii.spice cells/ccii_lz.spice $(CHECK_TOOLS)
-	@$(STEP) ccii pair $@ $(LOG)/ccii.pair.log -- \
-	    tclsh checks/ccii_pair.tcl -report $@ cells/ccii.spice cells/ccii_lz.spice
+# ccii_lz and ccii_p_lz differ from ccii and ccii_p only in the Z source
+$(BUILD)/checks/%.pair: cells/%.spice cells/%_lz.spice $(CHECK_TOOLS)
+	@$(STEP) $* pair $@ $(LOG)/$*.pair.log -- \
+	    tclsh checks/ccii_pair.tcl -report $@ cells/$*.spice cells/$*_lz.spice
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -161,6 +162,43 @@ characterise:
 	$(call CHARACTERISE_SIM,ccii_op,--corner tt --schematic --samples 0 --at $(SWEEP),ccii_op_sweep)
 	$(call CHARACTERISE_SIM,ccii_ac,--schematic,ccii_ac)
 	$(call CHARACTERISE_SIM,ccii_op,--schematic,ccii_op)
+	$(call CHARACTERISE_SIM,ccii_path,--schematic,ccii_path)
+
+# ---------------------------------------------------------------------------
+# Output mirror unit study of the path conveyor, on the schematic
+# ---------------------------------------------------------------------------
+
+PATH_UNITS    := $(BUILD)/path_units
+PATH_UNITS_AT := --at path=1 --at rx_target=502
+
+# signoff sim exits 1 when a row misses; its last line tells a finished run.
+# Each run empties its own --out folder, so the cells of nN sit above them.
+PATH_UNITS_SIM = signoff sim signoff/qosc.toml $(1) --schematic -j 3 --out $(PATH_UNITS)/$(2) \
+	> $(PATH_UNITS)/$(2).txt; tail -1 $(PATH_UNITS)/$(2).txt | grep -q '^Not a sign-off' \
+	|| { tail -3 $(PATH_UNITS)/$(2).txt; exit 1; }
+
+# signoff refuses a parameter that a deck never uses: ccii_op takes no
+# mirror_units and ccii_path neither that nor lz, so each bench runs alone
+define PATH_UNITS_RUN
+	tclsh benches/path_units.tcl $(1) $(PATH_UNITS)/n$(1)
+	$(call PATH_UNITS_SIM,ccii_op -D path_cells=$(PATH_UNITS)/n$(1) --corner tt --samples 40 \
+	    $(PATH_UNITS_AT) --at lz=0,n$(1)/mc_op)
+	$(call PATH_UNITS_SIM,ccii_ac -D path_cells=$(PATH_UNITS)/n$(1) --corner tt --samples 40 \
+	    $(PATH_UNITS_AT) --at lz=0 --at mirror_units=$(1),n$(1)/mc_ac)
+	$(call PATH_UNITS_SIM,ccii_ac -D path_cells=$(PATH_UNITS)/n$(1) --samples 0 \
+	    $(PATH_UNITS_AT) --at lz=0 --at mirror_units=$(1),n$(1)/ac)
+	$(call PATH_UNITS_SIM,ccii_path -D path_cells=$(PATH_UNITS)/n$(1) --samples 0 $(PATH_UNITS_AT),n$(1)/path)
+endef
+
+path-units:
+	@mkdir -p $(PATH_UNITS)
+	$(call PATH_UNITS_RUN,1)
+	$(call PATH_UNITS_RUN,2)
+	$(call PATH_UNITS_RUN,3)
+	$(call PATH_UNITS_RUN,4)
+	$(call PATH_UNITS_SIM,ccii_ac --corner tt --samples 40 --at path=0 --at lz=0 --at rx_target=502,plain)
+	tclsh benches/path_units_table.tcl $(PATH_UNITS) $(PATH_UNITS)/table.txt
+	@cat $(PATH_UNITS)/table.txt
 
 clean:
 	rm -rf $(BUILD)

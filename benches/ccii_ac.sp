@@ -6,10 +6,13 @@
 * thermal term with the wrong sign (benches/study/hbt_thermal_ac.sp).
 * Lags come from AC analyses at 400 MHz, 800 MHz and the band frequency
 * 400 MHz * 1004 / rx_target, far above that pole.
-* lz=1 puts the long-Z cell ccii_lz in place of ccii; the rest is the same.
+* lz=1 puts the long-Z cell ccii_lz in place of ccii, and path=1 the path
+* cells ccii_p and ccii_p_lz; the rest is the same. mirror_units gives the
+* Q4 and Q5 units of a path cell (Q3 holds twice as many), for the unit
+* study, whose cells hold one to four.
 * ---------------------------------------------------------------------------
 
-.param rx_target=502 vcm=1.5 ic_fixed=0 lz=0
+.param rx_target=502 vcm=1.5 ic_fixed=0 lz=0 path=0 mirror_units=1
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 * supplies and bias
@@ -23,16 +26,26 @@ rl    x  xl 1e12
 cl    x  xl 1e-18
 vxl   xl 0  {vcm}
 vz    z  0  dc {vcm} ac 0
+.if (path == 1)
+.if (lz == 1)
+xdut  vdd 0 y x z ibias ccii_p_lz
+.else
+xdut  vdd 0 y x z ibias ccii_p
+.endif
+.else
 .if (lz == 1)
 xdut  vdd 0 y x z ibias ccii_lz
 .else
 xdut  vdd 0 y x z ibias ccii
+.endif
 .endif
 
 .csparam rxt = {rx_target}
 .csparam icfix = {ic_fixed}
 .csparam vcmv = {vcm}
 .csparam lzc = {lz}
+.csparam pathc = {path}
+.csparam munits = {mirror_units}
 
 .control
 set noaskquit
@@ -128,16 +141,58 @@ else
   op
   echo "op_ic1 = $&@q.xdut.xq1.qnpn13g2[ic]"
   echo "op_ic2 = $&@q.xdut.xq2.qnpn13g2[ic]"
-  let low = @q.xdut.xq3_1.qnpn13g2[ic] + @q.xdut.xq3_2.qnpn13g2[ic] + @q.xdut.xq3_3.qnpn13g2[ic] + @q.xdut.xq3_4.qnpn13g2[ic]
-  echo "op_ic3 = $&low"
-  let low = @q.xdut.xq4_1.qnpn13g2[ic] + @q.xdut.xq4_2.qnpn13g2[ic]
-  echo "op_ic4 = $&low"
-  let low = @q.xdut.xq5_1.qnpn13g2[ic] + @q.xdut.xq5_2.qnpn13g2[ic]
-  echo "op_ic5 = $&low"
   echo "op_beta = $&@q.xdut.xq3_1.qnpn13g2[beta]"
-  let low = @n.xdut.xma_1.nsg13_hv_nmos[gds] + @n.xdut.xma_2.nsg13_hv_nmos[gds]
-  echo "op_ga = $&low"
-  echo "op_gb = $&@n.xdut.xmb.nsg13_hv_pmos[gds]"
+  if pathc > 0
+* path cells: Q3 of 2 * mirror_units, Q4 and Q5 of mirror_units, A sink
+* of four units, B source of two
+    let level = @q.xdut.xq3_1.qnpn13g2[ic] + @q.xdut.xq3_2.qnpn13g2[ic]
+    let low = @q.xdut.xq4_1.qnpn13g2[ic]
+    let gain = @q.xdut.xq5_1.qnpn13g2[ic]
+    if munits > 1
+      let level = level + @q.xdut.xq3_3.qnpn13g2[ic] + @q.xdut.xq3_4.qnpn13g2[ic]
+      let low = low + @q.xdut.xq4_2.qnpn13g2[ic]
+      let gain = gain + @q.xdut.xq5_2.qnpn13g2[ic]
+    end
+    if munits > 2
+      let level = level + @q.xdut.xq3_5.qnpn13g2[ic] + @q.xdut.xq3_6.qnpn13g2[ic]
+      let low = low + @q.xdut.xq4_3.qnpn13g2[ic]
+      let gain = gain + @q.xdut.xq5_3.qnpn13g2[ic]
+    end
+    if munits > 3
+      let level = level + @q.xdut.xq3_7.qnpn13g2[ic] + @q.xdut.xq3_8.qnpn13g2[ic]
+      let low = low + @q.xdut.xq4_4.qnpn13g2[ic]
+      let gain = gain + @q.xdut.xq5_4.qnpn13g2[ic]
+    end
+    echo "op_ic3 = $&level"
+    echo "op_ic4 = $&low"
+    echo "op_ic5 = $&gain"
+    let low = 2 * munits
+    echo "units_q1 = 1"
+    echo "units_q2 = 1"
+    echo "units_q3 = $&low"
+    echo "units_q4 = $&munits"
+    echo "units_q5 = $&munits"
+    let low = @n.xdut.xma_1.nsg13_hv_nmos[gds] + @n.xdut.xma_2.nsg13_hv_nmos[gds] + @n.xdut.xma_3.nsg13_hv_nmos[gds] + @n.xdut.xma_4.nsg13_hv_nmos[gds]
+    echo "op_ga = $&low"
+    let low = @n.xdut.xmb_1.nsg13_hv_pmos[gds] + @n.xdut.xmb_2.nsg13_hv_pmos[gds]
+    echo "op_gb = $&low"
+    let gain = 0
+  else
+    let low = @q.xdut.xq3_1.qnpn13g2[ic] + @q.xdut.xq3_2.qnpn13g2[ic] + @q.xdut.xq3_3.qnpn13g2[ic] + @q.xdut.xq3_4.qnpn13g2[ic]
+    echo "op_ic3 = $&low"
+    let low = @q.xdut.xq4_1.qnpn13g2[ic] + @q.xdut.xq4_2.qnpn13g2[ic]
+    echo "op_ic4 = $&low"
+    let low = @q.xdut.xq5_1.qnpn13g2[ic] + @q.xdut.xq5_2.qnpn13g2[ic]
+    echo "op_ic5 = $&low"
+    echo "units_q1 = 1"
+    echo "units_q2 = 1"
+    echo "units_q3 = 4"
+    echo "units_q4 = 2"
+    echo "units_q5 = 2"
+    let low = @n.xdut.xma_1.nsg13_hv_nmos[gds] + @n.xdut.xma_2.nsg13_hv_nmos[gds]
+    echo "op_ga = $&low"
+    echo "op_gb = $&@n.xdut.xmb.nsg13_hv_pmos[gds]"
+  end
   let low = @n.xdut.xmc_1.nsg13_hv_nmos[gds] + @n.xdut.xmc_2.nsg13_hv_nmos[gds] + @n.xdut.xmc_3.nsg13_hv_nmos[gds] + @n.xdut.xmc_4.nsg13_hv_nmos[gds]
   let low = low + @n.xdut.xmc_5.nsg13_hv_nmos[gds] + @n.xdut.xmc_6.nsg13_hv_nmos[gds] + @n.xdut.xmc_7.nsg13_hv_nmos[gds] + @n.xdut.xmc_8.nsg13_hv_nmos[gds]
   echo "op_gc = $&low"

@@ -4,10 +4,11 @@
 * for the offset, the collector-emitter biases and the bias margins, and
 * held at VCM for the Z error current. benches/ccii_post.tcl picks the
 * largest VCE and the smallest margin from the figures of each device.
-* lz=1 puts the long-Z cell ccii_lz in place of ccii; the rest is the same.
+* lz=1 puts the long-Z cell ccii_lz in place of ccii, and path=1 the path
+* cells ccii_p and ccii_p_lz; the rest is the same.
 * ---------------------------------------------------------------------------
 
-.param rx_target=502 vcm=1.5 ic_fixed=0 lz=0
+.param rx_target=502 vcm=1.5 ic_fixed=0 lz=0 path=0
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 * supplies and bias
@@ -20,15 +21,24 @@ ix    0  x  0
 rl    x  xl 1e12
 vxl   xl 0  {vcm}
 vz    z  0  {vcm}
+.if (path == 1)
+.if (lz == 1)
+xdut  vdd 0 y x z ibias ccii_p_lz
+.else
+xdut  vdd 0 y x z ibias ccii_p
+.endif
+.else
 .if (lz == 1)
 xdut  vdd 0 y x z ibias ccii_lz
 .else
 xdut  vdd 0 y x z ibias ccii
 .endif
+.endif
 
 .csparam rxt = {rx_target}
 .csparam icfix = {ic_fixed}
 .csparam lzc = {lz}
+.csparam pathc = {path}
 
 .control
 set noaskquit
@@ -49,8 +59,9 @@ let offset = 0
 let idd = 0
 let iz = 0
 
-* the Z source that the margins list
+* the cell and Z source that the margins list
 echo "long_z = $&lzc"
+echo "path_cell = $&pathc"
 
 * a fixed Ic takes one pass and no search
 if icfix > 0
@@ -193,8 +204,20 @@ else
   echo "margin_mr2 = $&level"
   let level = @n.xdut.xmp.nsg13_hv_pmos[vds] - @n.xdut.xmp.nsg13_hv_pmos[vdss]
   echo "margin_mp = $&level"
-  let level = @n.xdut.xmb.nsg13_hv_pmos[vds] - @n.xdut.xmb.nsg13_hv_pmos[vdss]
-  echo "margin_mb = $&level"
+* the path cells sink Ic/2 at a and source Ic/4 at b
+  if pathc > 0
+    let level = @n.xdut.xma_3.nsg13_hv_nmos[vds] - @n.xdut.xma_3.nsg13_hv_nmos[vdss]
+    echo "margin_ma_3 = $&level"
+    let level = @n.xdut.xma_4.nsg13_hv_nmos[vds] - @n.xdut.xma_4.nsg13_hv_nmos[vdss]
+    echo "margin_ma_4 = $&level"
+    let level = @n.xdut.xmb_1.nsg13_hv_pmos[vds] - @n.xdut.xmb_1.nsg13_hv_pmos[vdss]
+    echo "margin_mb_1 = $&level"
+    let level = @n.xdut.xmb_2.nsg13_hv_pmos[vds] - @n.xdut.xmb_2.nsg13_hv_pmos[vdss]
+    echo "margin_mb_2 = $&level"
+  else
+    let level = @n.xdut.xmb.nsg13_hv_pmos[vds] - @n.xdut.xmb.nsg13_hv_pmos[vdss]
+    echo "margin_mb = $&level"
+  end
   let level = @n.xdut.xmx_1.nsg13_hv_pmos[vds] - @n.xdut.xmx_1.nsg13_hv_pmos[vdss]
   echo "margin_mx_1 = $&level"
   let level = @n.xdut.xmx_2.nsg13_hv_pmos[vds] - @n.xdut.xmx_2.nsg13_hv_pmos[vdss]

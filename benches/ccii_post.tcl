@@ -13,8 +13,11 @@ source [file join $root lib ccii_model.tcl]
 namespace eval ::ccii_post {
     variable hbts    {q1 d1 q2 q3 d3 q4 q5 qr}
     variable forward {q1 q3 q5 qr}
-    variable mos     {mr1 ma_1 ma_2 mc_1 mc_2 mc_3 mc_4 mc_5 mc_6 mc_7 mc_8 mr2
-                      mp mb mx_1 mx_2}
+    # bias members by path_cell: ccii and ccii_lz, then ccii_p and ccii_p_lz
+    variable mos     {
+        0 {mr1 ma_1 ma_2 mc_1 mc_2 mc_3 mc_4 mc_5 mc_6 mc_7 mc_8 mr2 mp mb mx_1 mx_2}
+        1 {mr1 ma_1 ma_2 ma_3 ma_4 mc_1 mc_2 mc_3 mc_4 mc_5 mc_6 mc_7 mc_8 mr2 mp mb_1 mb_2 mx_1 mx_2}
+    }
     # Z source members by long_z: two units in ccii, four strings in ccii_lz
     variable z_source {0 {mz_1 mz_2} 1 {mz_1 mz_2 mz_3 mz_4}}
     variable inputs  {op_ic1 op_ic2 op_ic3 op_ic4 op_ic5 op_beta op_ga op_gb op_gc op_gx op_gz op_gr}
@@ -52,6 +55,15 @@ proc ::ccii_post::number {figures name path} {
     return $value
 }
 
+# a 0/1 figure such as long_z
+proc ::ccii_post::flag {figures name path} {
+    set value [number $figures $name $path]
+    if {$value != 0 && $value != 1} {
+        fail "$name in $path is neither 0 nor 1: '$value'"
+    }
+    return [expr {$value == 1 ? 1 : 0}]
+}
+
 # worst of the figures PREFIX_NAME over NAMES; sense max or min
 proc ::ccii_post::worst {figures path prefix names sense} {
     set worst ""
@@ -70,11 +82,8 @@ proc ::ccii_post::op {figures path} {
     variable mos
     variable z_source
 
-    set long_z [number $figures long_z $path]
-    if {$long_z != 0 && $long_z != 1} {
-        fail "long_z in $path is neither 0 nor 1: '$long_z'"
-    }
-    set long_z [expr {$long_z == 1 ? 1 : 0}]
+    set long_z [flag $figures long_z $path]
+    set path_cell [flag $figures path_cell $path]
 
     # a dead conveyor fails every row
     if {[number $figures dead $path] != 0} {
@@ -85,7 +94,7 @@ proc ::ccii_post::op {figures path} {
     }
     set vce [worst $figures $path vce $hbts max]
     set vbc [worst $figures $path vbc $forward max]
-    set margin [worst $figures $path margin [concat $mos [dict get $z_source $long_z]] min]
+    set margin [worst $figures $path margin [concat [dict get $mos $path_cell] [dict get $z_source $long_z]] min]
     puts [format "vce_max_v = %.6g" $vce]
     puts [format "vbc_max_v = %.6g" $vbc]
     puts [format "margin_min_v = %.6g" $margin]
@@ -111,6 +120,15 @@ proc ::ccii_post::ac {figures path} {
     foreach name $inputs {
         dict set op [string range $name 3 end] [number $figures $name $path]
     }
+    set units [list]
+    foreach member {q1 q2 q3 q4 q5} {
+        set count [number $figures units_$member $path]
+        if {$count != round($count) || $count < 1} {
+            fail "units_$member in $path is not a unit count: '$count'"
+        }
+        lappend units [expr {int(round($count))}]
+    }
+    dict set op units $units
     set simulated [number $figures rx_ohm $path]
     if {[catch {
         set rx    [::felqo::ccii::rx $op]

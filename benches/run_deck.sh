@@ -23,9 +23,14 @@ export OMP_NUM_THREADS=1 PDK=ihp-sg13g2
 ngspice -b "$(basename "$deck")" > run.log 2>&1 || { echo "ngspice failed on $deck" >&2; exit 1; }
 # ngspice goes on past a line it cannot read, so such a warning fails the run
 refused='^ *(error|warning)|fatal|ignored|could not find|unknown (subckt|model|parameter)|not found'
-if grep -qiE "$refused" run.log; then
+# The kit's rppd (r3_cmc through OSDI) reports V(i,c) above vmax, 9.9e9 V,
+# on the Newton steps of gmin stepping, far from the solution. That one
+# message is let through, and every other warning still fails the run.
+rppd_body='V\(i[12],c\) voltage is greater than specified by vmax'
+complaints=$(grep -iE "$refused" run.log | grep -vE "$rppd_body" || true)
+if [ -n "$complaints" ]; then
     echo "ngspice complained about $deck:" >&2
-    grep -iE "$refused" run.log | head -3 >&2
+    echo "$complaints" | head -3 >&2
     exit 1
 fi
 

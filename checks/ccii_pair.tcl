@@ -13,6 +13,8 @@ namespace eval ::felqo::check {
         npn13G2      {c b e s}
         sg13_hv_nmos {d g s b}
         sg13_hv_pmos {d g s b}
+        rppd         {p n b}
+        cap_cmim     {t b}
     }
 
     # relative step in the Z source's W/L that fails

@@ -102,8 +102,10 @@ The ports are listed in the following table.
 2 Cells
 =======
 
-Two cells share the loop and the bias. The Z source is the only
-difference, and LVS sees it, because the two cells differ in their devices.
+Four cells are built, two plain and two for the V1-to-V5 path. Within
+each pair the loop and the bias are shared and the Z source is the only
+difference, and LVS sees it, because the cells differ in their devices.
+The path cells (Section 11) carry the lag levers of the path study.
 
 .. list-table::
    :header-rows: 1
@@ -121,14 +123,22 @@ difference, and LVS sees it, because the two cells differ in their devices.
      - four strings of two PMOS units in series, one device of twice the
        unit's length at the unit's density
      - a Z on node 1 or node 5 (finding R15)
+   * - ``ccii_p``
+     - ``cells/ccii_p.spice``
+     - as ``ccii``
+     - CCIIa of the floating resistor, whose Z lands on X2
+   * - ``ccii_p_lz``
+     - ``cells/ccii_p_lz.spice``
+     - as ``ccii_lz``
+     - CCIIb and CCII2, whose Z lands on node 1 and node 5
 
-Both cells are held to the same rows (Section 6), because ``ccii_lz`` is
-the conveyor on node 1 and node 5 of the oscillator. Both are signed off as
-schematics for now. Their layout is not built yet, and every row below
-holds the schematic.
+Every cell is held to the same rows (Section 6), because each is a
+conveyor of the oscillator. All four are signed off as schematics for now.
+Their layout is not built yet, and every row below holds the schematic.
 
-The conveyor pair check (``checks/ccii_pair.tcl``, run by ``make checks``)
-reads both schematics and fails when any device outside the Z source is
+The conveyor pair check (``checks/ccii_pair.tcl``, run by ``make checks``
+on ``ccii`` against ``ccii_lz`` and on ``ccii_p`` against ``ccii_p_lz``)
+reads both schematics of a pair and fails when any device outside the Z source is
 missing from one of them, or sits on other nets, or has other parameters.
 It finds the Z source from net z over PMOS channels up to a port, so it
 also fails when the W/L of the two Z sources differ by more than one part
@@ -336,9 +346,15 @@ driven into X, and scales the bias by Rx/target until Rx is within 0.1% of
 its first guess of 0.3 V/rx_target). A parameter ``ic_fixed`` sets Ic
 directly and skips the search. Y and Z sit at VCM = 1.50 V.
 
-Both decks take a parameter ``lz``. With ``lz = 1`` the device under test
-is ``ccii_lz`` and otherwise ``ccii``, so every row runs on both cells with
-one deck each.
+Both decks take the parameters ``lz`` and ``path``. With ``lz = 1`` the
+device under test is ``ccii_lz`` and otherwise ``ccii``, and ``path = 1``
+puts ``ccii_p_lz`` or ``ccii_p`` in their place, so every row runs on all
+four cells with one deck each. The path cells hold other unit counts, so
+the decks probe their A sink and B source units by their own names and
+print the unit count of each loop member (``units_q1`` to ``units_q5``),
+which the post hands to the expressions. ``ccii_ac`` takes
+``mirror_units``, the Q4 and Q5 units of a path cell (1 in ``ccii_p``),
+for the unit study of Section 14.
 
 ``benches/ccii_op.sp`` prints the offset \|Vx − Vy| with X open, the
 collector-emitter and base-collector bias of every HBT member, Vds − Vdsat
@@ -381,7 +397,8 @@ the largest collector-emitter bias (``vce_max_v``), the largest forward
 base-collector bias (``vbc_max_v``) and the smallest bias margin
 (``margin_min_v``). The deck prints ``long_z``, which tells the post how
 many Z-source margins to expect: two units in ``ccii``, four strings in
-``ccii_lz``. A string of ``ccii_lz`` counts as one long device, so its
+``ccii_lz``. It also prints ``path_cell``, which names the list of bias
+units (four A-sink and two B-source units in the path cells). A string of ``ccii_lz`` counts as one long device, so its
 margin is that of the drain-side unit, and the unit at VDD, which runs in
 triode by design, has none. In ``ccii_ac`` the Z-source conductance of a
 string is 1/(rd + rs + (gm + gmb)·rd·rs), with rd and rs the output
@@ -937,6 +954,225 @@ Ic of a path conveyor runs from 167 µA (fast_cold, 400 MHz) to 564 µA
 (slow_hot, 800 MHz), a range of 3.4:1 against the plan's 4.5:1, before the
 capacitance corners and any remedy of the amplitude ratio widen it. ITUNE
 is to be set from these figures on the extracted cell.
+
+11 Path conveyor ``ccii_p``
+===========================
+
+The three conveyors of the V1-to-V5 path (CCIIa and CCIIb of the floating
+resistor, and CCII2) decide the I/Q phase, so they carry the lag levers of
+the plan (architecture, Section 5.6). ``ccii_p`` and ``ccii_p_lz`` keep the
+topology, the ports and the feed of the PMOS reference through QR, and
+differ from ``ccii`` and ``ccii_lz`` as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - ``ccii``
+     - ``ccii_p``
+     - Effect
+   * - current of Q1 and Q2
+     - Ic/8 each (A sink of two units)
+     - Ic/4 each (A sink of four units, B source of two)
+     - the follower's inner nodes A and B run at twice the current
+   * - HBT units (Q1, Q2, Q3, Q4, Q5)
+     - 1, 1, 4, 2, 2 at Ic/8 a unit
+     - 1, 1, 2, 1, 1 at Ic/4 a unit
+     - half the junction capacitance on B and X for the same current
+   * - NMOS unit
+     - w = 8 µm, l = 1 µm, ng = 2
+     - w = 2 µm, l = 0.5 µm, ng = 2
+     - one eighth of the drain area on A and C
+   * - gate lines
+     - one line each for the sinks and the sources
+     - each member (A, C, MR2, B, X, Z) fed through its own rppd of about
+       20 kΩ (w = 0.5 µm, l = 38 µm) with a 50 fF MIM (5.8 µm square) to
+       its rail
+     - the signal on one member's drain no longer reaches the others
+       through their gate-drain capacitance
+   * - PMOS unit
+     - w = 16 µm, l = 0.9 µm, ng = 2
+     - the same
+     - narrower sources cut the lag but raise the loop offset at slow_hot
+       (Section 13)
+
+Every HBT unit of ``ccii_p`` runs at Ic/4, so J1·J3 = J2·J4 holds and the
+emitter and base drops cancel around the loop as well. Units at unequal
+current (Q1 of two units with Q2, Q3, Q4 and Q5 of one) leave re·Ic/8 in
+the loop, 2.4 mV at slow_hot, and that variant came out at −4.9 mV
+(Section 13). Q4 and Q5 of one unit each leave the output mirror without
+a shared centroid (finding R18). The plan allows this for a path
+conveyor, with the mirror left out of the centroid groups and the
+halving fault made on CCII3, which keeps the two-unit mirror of ``ccii``.
+
+The figures of ``ccii_p`` on its rows are listed in the following table,
+from one ``signoff sim signoff/qosc.toml ccii_op ccii_ac ccii_path
+--schematic`` on the working tree of this section (the same decks as the
+sign-off run). ``ccii_p_lz`` gives the same figures within the last
+printed digit, except in the mismatch rows, whose draws differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ``ccii_p``, worst on the schematic
+     - ``ccii``
+   * - offset
+     - 1.92 mV, slow_hot, 502 Ω
+     - 2.84 mV
+   * - VCE
+     - 1.250 V, fast_cold
+     - 1.250 V
+   * - margin
+     - 0.286 V, slow_hot, 502 Ω
+     - 0.369 V
+   * - α
+     - 0.9877 to 0.9975
+     - 0.9898 to 0.9981
+   * - Vx/Vy
+     - 0.9880 to 0.9973
+     - 0.9930 to 0.9980
+   * - Rx ratio
+     - 0.985 to 1.010
+     - 0.989 to 1.013
+   * - offset, 40 samples
+     - missed: σ 7.7 mV, worst +19.2 mV (502 Ω)
+     - σ 5.1 mV, worst −13.0 mV
+   * - α, 40 samples
+     - missed: σ 0.121, 0.758 to 1.230 (502 Ω)
+     - σ 0.091, 0.812 to 1.211
+   * - follower lag (stretch)
+     - missed: 4.11° to 4.97°
+     - 8.74° to 10.64°
+   * - mirror lag (stretch)
+     - missed: 2.38° to 3.06°
+     - 3.36° to 4.40°
+
+The shorter NMOS units lower Vx/Vy through the output conductance of the
+A and C sinks, and the higher current density of the units lowers the
+margin of the B source, both within their rows. The mismatch rows get
+worse, because the loop and the mirror hold fewer units (Section 14).
+
+12 Path bench
+=============
+
+``benches/ccii_path.sp`` builds the path of the oscillator around three
+conveyors. CCIIa and CCIIb form the floating resistor, with Ya and Zb on
+node 1 and Yb and Za on X2, the X of CCII2, whose Y sits at VCM. V1 drives
+node 1 with DC at VCM, and node 5 is an AC ground at VCM (a 1 µF
+capacitor, with 1 H to VCM for DC). The path lag is the phase by which the
+current sunk at Z2 lags V1 (``path_lag_deg``). With ``path = 1`` CCIIa is
+``ccii_p`` and CCIIb and CCII2 are ``ccii_p_lz``, and otherwise they are
+``ccii`` and ``ccii_lz``. The three conveyors run at one Ic, which the
+bench finds on the static Rx of CCII2 as ``ccii_ac`` does (finding R19).
+The Rx is the change of V(X2) over the change of the current into X2,
+which is the test current and the change of the current that Za delivers.
+The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``path_lag_deg``
+     - −phase of the Z2 current against V1, at the band frequency
+       400 MHz·1004 Ω/rx_target, or at ``freq`` where it is set
+   * - ``path_lag_400_deg``, ``path_lag_800_deg``
+     - the same at 400 MHz and 800 MHz
+   * - ``fr_lag_deg``
+     - −phase of the current that Za delivers into X2, the floating
+       resistor alone
+   * - ``n5_lead_deg``, ``n5_loss_deg``, ``n5_error_deg``
+     - the second simulation (below)
+   * - ``ic_ua``, ``idd_ma``, ``idd_per_ic``
+     - Ic of each conveyor, the supply current of the three with their
+       bias inputs, and that current over 3·Ic
+
+The second simulation checks the sign and the size of the lag. With the
+AC ground replaced by 0.12 pF, KCL at node 5 gives V5 = −Iz2/(jωC5 + Y),
+where Y is everything else that node 5 sees (the output of Z2 and the DC
+return). The bench measures Y with V1 at rest and node 5 driven, and
+prints its loss lead ``n5_loss_deg``, the phase of jωC5/(jωC5 + Y). V5
+must then lead V1 by 90° less the path lag plus that loss lead.
+``n5_error_deg`` is the difference, and it is below 2·10⁻⁵° at every
+point of the run below, while the loss lead is 0.2° to 1.2°. A lag of the
+wrong sign or of twice its size would miss by the lag itself, 3° or more.
+``tests/test_ccii.tcl`` holds the path cells to this at tt and 502 Ω.
+
+The node of every operating point is given 10 GΩ to ground
+(``rshunt``), about 0.15 nA, without which the operating point of some
+corners and variants did not converge from scratch.
+
+The path lag of the path cells is listed in the following table, from the
+same ``signoff sim`` run as Section 11. The 400 MHz point is 1004 Ω, the
+800 MHz point 502 Ω, and the crossings of finding R14 are 452 Ω and
+552 Ω at 800 MHz, where the MIM of C1 and C5 is 10% above or below its
+corner while the devices keep theirs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 400 MHz, 1004 Ω
+     - 800 MHz, 502 Ω
+     - 800 MHz, 452 Ω
+     - 800 MHz, 552 Ω
+     - Floating resistor at 800 MHz
+     - Ic at 800 MHz
+   * - tt
+     - 3.80°
+     - 3.95°
+     - 3.62°
+     - 4.28°
+     - 0.96°
+     - 503 µA
+   * - slow_hot
+     - 4.21°
+     - 4.60°
+     - 4.27°
+     - 4.95°
+     - 1.21°
+     - 638 µA
+   * - fast_cold
+     - 3.49°
+     - 3.50°
+     - 3.19°
+     - 3.81°
+     - 0.81°
+     - 367 µA
+
+The rows ``path_lag_deg`` (both band points) and ``path_lag_crossing_deg``
+(both crossings) hold 4° at every corner. Both are missed at slow_hot, by
+0.21° to 0.60° at the band points and by 0.27° to 0.95° at the crossings,
+and at tt at 552 Ω by 0.28°. Most of the lag is the mirror of CCII2: the
+floating resistor alone lags 0.81° to 1.21° at 800 MHz. The stretch row
+``path_lag_plain_deg`` keeps the plain cells on the same bench for
+comparison, at 8.32° to 10.45°, of which the floating resistor is 4.41°
+to 5.58°.
+
+The supply current of one conveyor at the 800 MHz point, its bias input
+included, is listed in the following table, from ``ccii_op`` in the same
+run (``idd_ma``, ``idd_per_ic`` and ``ic_ua``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``ccii_p``
+     - ``ccii``
+   * - tt
+     - 0.835 mA (1.659·Ic, Ic = 503 µA)
+     - 0.673 mA (1.474·Ic, Ic = 457 µA)
+   * - slow_hot
+     - 1.045 mA (1.636·Ic, Ic = 639 µA)
+     - 0.831 mA (1.473·Ic, Ic = 564 µA)
+   * - fast_cold
+     - 0.615 mA (1.676·Ic, Ic = 367 µA)
+     - 0.506 mA (1.473·Ic, Ic = 343 µA)
+
+The path cell draws 22% to 26% more, because the A branch doubles and
+the denser units need 7% to 13% more Ic for the same Rx (their re and rb
+are divided by fewer units).
 
 11 Open items
 =============

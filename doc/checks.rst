@@ -39,7 +39,7 @@ says of the nets. The files are listed in the following table.
    * - ``checks/wide_metal.py``
      - wide-metal spacing
    * - ``checks/ccii_pair.tcl``
-     - conveyor pair check on the schematics, not on a GDS: ``ccii`` and ``ccii_lz`` alike outside the Z source (the conveyor datasheet, Section 2)
+     - conveyor pair check on the schematics, not on a GDS: the pairs ``ccii`` and ``ccii_lz``, and ``ccii_p`` and ``ccii_p_lz``, each alike outside the Z source (the conveyor datasheet, Section 2)
 
 Exit status 0 is a pass and 1 a failure of the rule. Status 2 means that
 the input could not be judged (a missing or garbled GDS or description, a

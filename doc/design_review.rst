@@ -73,7 +73,7 @@ yet, the row names its entry in ``signoff/pending``.
      - Real HV MOS bias doubles the conveyor lag, so the V1-to-V5 path lags 8° to 11° and a fixed lead leaves about ±2.5° over corners.
      - blocks the 3° row
      - Per-conveyor targets of 3° (follower) and 1.5° (mirror) at 800 MHz, met by gate-line filtering, denser units and small drain capacitance; a quadrature-error loop as the fallback.
-     - Partly built: stretch rows ``ccii_follower_lag_deg`` and ``ccii_mirror_lag_deg`` on the schematic at three corners, missed at 8.7° to 10.6° and 3.4° to 4.4° (``felqo:spec:ccii_follower_lag_deg``, ``felqo:spec:ccii_mirror_lag_deg``). The levers belong to the path lag study, not built yet.
+     - Partly built: the path conveyors ``ccii_p`` and ``ccii_p_lz`` carry the levers (filtered gates, A branch at Ic/4 a side, every HBT unit at Ic/4, NMOS units of 2 µm by 0.5 µm), and the path bench ``ccii_path`` measures them in the path. Its rows are missed at slow_hot, 4.60° at 800 MHz against 4° (``qosc:spec:path_lag_deg/schematic``), with 40 attempts recorded in ``doc/ccii.rst``, section 13. The per-conveyor stretch rows of ``ccii_p`` are missed at 4.1° to 5.0° and 2.4° to 3.1° (``felqo:spec:ccii_p_follower_lag_deg``, ``felqo:spec:ccii_p_mirror_lag_deg``), against 8.7° to 10.6° and 3.4° to 4.4° for ``ccii``. Not built yet: the same after extraction (``felqo:cell:ccii``).
    * - R12
      - At VCM = 1.60 V the X and Z sources keep only 0.195 V at slow_hot and 2.25 V.
      - degrades swing and the slow corner
@@ -88,7 +88,7 @@ yet, the row names its entry in ``signoff/pending``.
      - The lags were read at 700 µA, but the 800 MHz point needs 269 to 525 µA, where the path lags about 16° and up to 19.6° at the MIM crossings.
      - blocks the 3° row at the crossings
      - Lags tabulated at each corner's own band-edge current and at the crossings.
-     - Partly built: every conveyor row runs at Rx = 1004 Ω and 502 Ω, with the bench finding each corner's own Ic (167 to 564 µA). Not built yet: the MIM crossings and the path lag (``felqo:study:crossings``).
+     - Partly built: every conveyor row runs at Rx = 1004 Ω and 502 Ω, with the bench finding each corner's own Ic (167 to 564 µA). Row ``path_lag_crossing_deg`` runs the path bench at the MIM crossings, 452 Ω and 552 Ω at 800 MHz, at all three corners: 3.19° to 4.95°, missed at slow_hot and at tt on 552 Ω (``qosc:spec:path_lag_crossing_deg/schematic``, ``doc/ccii.rst``, section 12). Not built yet: the crossings of the oscillator (``felqo:study:crossings``).
    * - R15
      - With short Z sources the node-5 loss lead moves from 0.19° to 1.3° over corners.
      - degrades the 3° row
@@ -108,12 +108,12 @@ yet, the row names its entry in ``signoff/pending``.
      - A single-unit Q4 leaves the output mirror without a common centroid and spoils the halving fault.
      - degrades the centroid invariant and the fault gate
      - Q4 and Q5 of two units each; density taken on Q3.
-     - Partly built: ``ccii`` holds Q4 and Q5 as two units each, and ``hbt_mirror`` tiles them about one centroid. Not built yet: the conveyor layout and the halving fault (``felqo:cell:ccii``, ``felqo:fault:halve_ccii3_mirror``).
+     - Partly built: ``ccii`` holds Q4 and Q5 as two units each, and ``hbt_mirror`` tiles them about one centroid. The path cells ``ccii_p`` and ``ccii_p_lz`` hold one unit each, as the plan allows for a path conveyor, chosen from the unit study (``doc/ccii.rst``, section 14); their mirror is left out of the centroid groups, and the halving fault stays on CCII3, which is ``ccii_lz``. Not built yet: the conveyor layout and the halving fault (``felqo:cell:ccii``, ``felqo:fault:halve_ccii3_mirror``).
    * - R19
      - The per-conveyor lags overstate the I/Q error twofold, and a low-current G5 carries its own offset into node 5.
      - blocks the 3° row through G5
      - The path lag (4° or less) is the figure designed to; G5 with its offset nulled, near the path conveyors' density.
-     - Not built yet: the path bench and the ``iq`` bench (``felqo:cell:qosc``).
+     - Partly built: the path bench ``ccii_path`` (V1 through the floating resistor of CCIIa and CCIIb and CCII2 into an AC ground, the bench finding Ic on CCII2's Rx) and the rows ``path_lag_deg`` and ``path_lag_crossing_deg`` at three corners, missed at slow_hot at 4.60° and 4.95° (``qosc:spec:path_lag_deg/schematic``, ``qosc:spec:path_lag_crossing_deg/schematic``). A second simulation, node 5 on 0.12 pF, leads V1 by 90° less the path lag plus the loss lead within 2·10⁻⁵° (``tests/test_ccii.tcl``). Not built yet: the extracted resistors, G5 and the ``iq`` bench (``felqo:cell:res_float``, ``felqo:cell:qosc``).
    * - R20
      - Mismatch turns Z error currents into X currents, spreads f0, the I/Q error and the amplitude ratio.
      - blocks the Monte Carlo rows

@@ -94,6 +94,7 @@ proc ::test::bench_run {name deck cells params} {
     set folder [file join $root build test_ccii $name]
     set body [join [lrange [split [read_text [file join $root benches $deck]] \n] 1 end] \n]
     set text "* $name\n.lib $kit/cornerMOShv.lib mos_tt\n.lib $kit/cornerHBT.lib hbt_typ\n"
+    append text ".lib $kit/cornerRES.lib res_typ\n.lib $kit/cornerCAP.lib cap_typ\n"
     append text ".temp 27\n.include cells.spice\n.param vdd=2.5\n"
     append text [regsub {\.end\s*$} $body ""]
     foreach {key value} $params {
@@ -107,7 +108,11 @@ proc ::test::bench_run {name deck cells params} {
     return [list [figures $folder/figures] $folder/run.log]
 }
 
-set plain [read_text [file join $root cells ccii.spice]][read_text [file join $root cells ccii_lz.spice]]
+# every conveyor cell, because ngspice wants each cell that a deck names
+set plain ""
+foreach cell {ccii ccii_lz ccii_p ccii_p_lz} {
+    append plain [read_text [file join $root cells $cell.spice]]
+}
 
 # the sinks and the PMOS feed cut from the bias input: no current flows
 set unbiased [regsub -all -line {^(XM(?:A|C)_\d+|XMR2)(\s+\S+\s+)ibias } $plain {\1\2vss }]
@@ -149,6 +154,77 @@ case "ccii_ac at 502 ohm and tt holds its rows and lags in their sense" {
     expect {[dict get $figures lag_fol_800_deg] > [dict get $figures lag_fol_400_deg]} "follower lag falls with frequency"
     set ratio [dict get [post_figures ac $log] rx_ratio]
     expect {$ratio >= [row_limit ccii_rx_ratio min] && $ratio <= [row_limit ccii_rx_ratio max]} "rx_ratio = $ratio"
+}
+
+case "ccii_op on ccii_p prints the margins of its four A-sink and two B-source units" {
+    lassign [bench_run op_path ccii_op.sp $plain {rx_target 502 path 1}] figures log
+    expect {[dict get $figures dead] == 0} "dead conveyor"
+    expect {[dict get $figures path_cell] == 1} "path_cell = [dict get $figures path_cell]"
+    foreach unit {ma_3 ma_4 mb_1 mb_2} {
+        set margin [dict get $figures margin_$unit]
+        expect {$margin >= [row_limit ccii_p_margin_v min]} "margin_$unit = $margin"
+    }
+    set margin [dict get [post_figures op $log] margin_min_v]
+    expect {$margin >= [row_limit ccii_p_margin_v min]} "margin_min_v = $margin"
+}
+
+case "ccii_ac on ccii_p holds its rows with the unit counts of the path cell" {
+    lassign [bench_run ac_path ccii_ac.sp $plain {rx_target 502 path 1}] figures log
+    expect {[dict get $figures dead] == 0} "dead conveyor"
+    foreach {member units} {q1 1 q2 1 q3 2 q4 1 q5 1} {
+        expect {[dict get $figures units_$member] == $units} "units_$member = [dict get $figures units_$member]"
+    }
+    foreach {name row} {alpha ccii_p_alpha beta ccii_p_beta} {
+        set value [dict get $figures $name]
+        expect {$value >= [row_limit $row min] && $value <= [row_limit $row max]} "$name = $value"
+    }
+    set ratio [dict get [post_figures ac $log] rx_ratio]
+    expect {$ratio >= [row_limit ccii_p_rx_ratio min] && $ratio <= [row_limit ccii_p_rx_ratio max]} "rx_ratio = $ratio"
+}
+
+# ---------------------------------------------------------------------------
+# Path bench
+# ---------------------------------------------------------------------------
+
+# The second simulation: with node 5 loaded by 0.12 pF in place of the AC
+# ground, V5 = -Iz2 / (jwC5 + Y), so V5 leads V1 by 90 deg less the path
+# lag, plus the loss lead of Y. A path lag of the wrong sign or twice its
+# size misses this by at least the lag itself.
+case "ccii_path: node 5 on 0.12 pF leads V1 by 90 deg less the path lag at tt and 502 ohm" {
+    lassign [bench_run path_cells ccii_path.sp $plain {rx_target 502 path 1}] figures log
+    expect {[dict get $figures dead] == 0} "dead chain"
+    expect {[dict get $figures path_cell] == 1} "path_cell = [dict get $figures path_cell]"
+    set rx [dict get $figures rx_ohm]
+    expect {abs($rx / 502.0 - 1) < 1e-3} "rx_ohm = $rx, not 502"
+    set lag [dict get $figures path_lag_deg]
+    set lead [dict get $figures n5_lead_deg]
+    set loss [dict get $figures n5_loss_deg]
+    expect {$lag > 1 && $lag < 10} "path_lag_deg = $lag"
+    expect {$loss > 0 && $loss < 2} "n5_loss_deg = $loss, not a small lead"
+    expect {abs($lead - (90 - $lag + $loss)) < 0.01} "n5_lead_deg = $lead, not 90 - $lag + $loss"
+    expect {abs($lead - (90 + $lag + $loss)) > 1} "a swapped lag would pass"
+    expect {abs([dict get $figures n5_error_deg]) < 0.01} "n5_error_deg = [dict get $figures n5_error_deg]"
+    set share [dict get $figures fr_lag_deg]
+    expect {$share > 0 && $share < $lag} "fr_lag_deg = $share, not a part of $lag"
+    expect {[dict get $figures path_lag_800_deg] > [dict get $figures path_lag_400_deg]} "the lag falls with frequency"
+}
+
+case "ccii_path on ccii and ccii_lz lags more than on the path cells" {
+    lassign [bench_run path_plain ccii_path.sp $plain {rx_target 502}] figures log
+    expect {[dict get $figures path_cell] == 0} "path_cell = [dict get $figures path_cell]"
+    set ic [dict get $figures ic_ua]
+    expect {$ic > 400 && $ic < 520} "ic_ua = $ic, not the Ic of ccii at 502 ohm"
+    set lag [dict get $figures path_lag_deg]
+    expect {$lag > 6 && $lag < 15} "path_lag_deg = $lag"
+    expect {abs([dict get $figures n5_error_deg]) < 0.01} "n5_error_deg = [dict get $figures n5_error_deg]"
+}
+
+case "ccii_path prints failing numbers for an unbiased chain" {
+    lassign [bench_run path_dead ccii_path.sp $unbiased {rx_target 502}] figures log
+    expect {[dict get $figures dead] == 1} "not found dead"
+    foreach name {path_lag_deg path_lag_400_deg path_lag_800_deg fr_lag_deg n5_error_deg} {
+        expect {[dict get $figures $name] == 180} "$name = [dict get $figures $name]"
+    }
 }
 
 case "the unbiased test cell cuts every sink and the PMOS feed" {
@@ -222,6 +298,21 @@ foreach {label changes value} {
     }
 }
 
+set path_log [file join $root tests cases ccii_p_op_figures.txt]
+
+foreach {label changes value} {
+    "smallest path-cell margin first"              {margin_mr1 0.05}                  0.05
+    "smallest path-cell margin last"               {margin_mz_2 0.05}                 0.05
+    "smaller of two path-cell margins, 0.04 first" {margin_ma_4 0.04 margin_mb_2 0.05} 0.04
+    "smaller of two path-cell margins, 0.04 last"  {margin_ma_4 0.05 margin_mb_2 0.04} 0.04
+} {
+    case "ccii post picks the $label" {
+        set path [edited_log $path_log [file join $scratch p_[string map {" " _ , "" - ""} $label].log] $changes]
+        set got [dict get [post_figures op $path] margin_min_v]
+        expect {$got == $value} "margin_min_v = $got, not $value"
+    }
+}
+
 # ---------------------------------------------------------------------------
 # Post script: just past each limit
 # ---------------------------------------------------------------------------
@@ -256,6 +347,28 @@ foreach {bound factor} {max 1.0005 min 0.9995} {
         set got [dict get [post_figures ac $path] rx_ratio]
         expect {$bound eq "max" ? $got > $limit : $got < $limit} "rx_ratio = $got meets $limit"
     }
+}
+
+case "ccii post prints a path-cell B-source margin just past its row" {
+    set limit [row_limit ccii_p_margin_v min]
+    set path [edited_log $path_log [file join $scratch p_margin_past.log] [list margin_mb_2 [expr {$limit - 1e-3}]]]
+    set got [dict get [post_figures op $path] margin_min_v]
+    expect {$got < $limit} "margin_min_v = $got meets $limit"
+}
+
+case "ccii post Rx of the path cell is the expression with its own unit counts" {
+    set path_ac [file join $root tests cases ccii_p_ac_figures.txt]
+    set logged [figures_of $path_ac]
+    set op [dict merge [dict create temp 27 units {1 1 2 1 1}] [::felqo::ccii::resistances typ]]
+    foreach key {ic1 ic2 ic3 ic4 ic5 beta ga gb gc gx gz gr} {
+        dict set op $key [dict get $logged op_$key]
+    }
+    set expected [::felqo::ccii::rx $op]
+    set default [::felqo::ccii::rx [dict remove $op units]]
+    set got [dict get [post_figures ac $path_ac] rx_expr_ohm]
+    expect {abs($got / $expected - 1) < 1e-5} "rx_expr_ohm $got, not $expected"
+    # fewer units, larger re and rb of each member: about 20 ohm at 502 ohm
+    expect {$expected - $default > 10} "unit counts change Rx by [expr {$expected - $default}] ohm only"
 }
 
 case "ccii post Rx is the expression at the logged operating point" {
@@ -300,6 +413,24 @@ case "ccii post refuses a missing or garbled long_z" {
     post_refused op [write_text [file join $scratch op_no_long_z.log] $text] "no long_z"
     post_refused op [edited_log $op_log [file join $scratch op_long_z_2.log] {long_z 2}] "neither 0 nor 1"
     post_refused op [edited_log $op_log [file join $scratch op_long_z_x.log] {long_z yes}] "long_z"
+}
+
+case "ccii post refuses a path-cell log without its second B-source unit" {
+    set text [regsub -line {^margin_mb_2 = .*\n} [read_text $path_log] ""]
+    post_refused op [write_text [file join $scratch p_lacking.log] $text] "no margin_mb_2"
+}
+
+case "ccii post refuses a missing or garbled path_cell" {
+    set text [regsub -line {^path_cell = .*\n} [read_text $op_log] ""]
+    post_refused op [write_text [file join $scratch op_no_path_cell.log] $text] "no path_cell"
+    post_refused op [edited_log $op_log [file join $scratch op_path_cell_2.log] {path_cell 2}] "neither 0 nor 1"
+}
+
+case "ccii post refuses a missing or fractional unit count" {
+    set text [regsub -line {^units_q3 = .*\n} [read_text $ac_log] ""]
+    post_refused ac [write_text [file join $scratch ac_no_units.log] $text] "no units_q3"
+    post_refused ac [edited_log $ac_log [file join $scratch ac_units_half.log] {units_q4 1.5}] "not a unit count"
+    post_refused ac [edited_log $ac_log [file join $scratch ac_units_zero.log] {units_q5 0}] "not a unit count"
 }
 
 case "ccii post refuses a garbled operating point" {

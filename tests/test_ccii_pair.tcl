@@ -8,6 +8,8 @@ file delete -force $scratch
 file mkdir $scratch
 set plain_cell [file join $root cells ccii.spice]
 set long_cell [file join $root cells ccii_lz.spice]
+set path_cell [file join $root cells ccii_p.spice]
+set path_long_cell [file join $root cells ccii_p_lz.spice]
 
 proc ::test::pair {plain long} {
     return [run_check ccii_pair.tcl $plain $long]
@@ -55,6 +57,16 @@ case "ccii and ccii_lz hold the same devices outside the Z source" {
 case "the pair check passes with the cells in either order" {
     lassign [pair $long_cell $plain_cell] status output
     expect {$status == 0} "exit status $status: $output"
+}
+
+case "ccii_p and ccii_p_lz hold the same devices outside the Z source" {
+    expect_status [pair $path_cell $path_long_cell] 0 \
+        {"PASS, 41 devices alike" "ccii_p 2 devices, ccii_p_lz 8 devices"}
+}
+
+case "the path pair passes with the cells in either order" {
+    expect_status [pair $path_long_cell $path_cell] 0 \
+        {"PASS, 41 devices alike" "ccii_p_lz 8 devices, ccii_p 2 devices"}
 }
 
 # ---------------------------------------------------------------------------
@@ -110,6 +122,25 @@ case "a unit dropped from the short Z source fails on its W/L" {
 }
 
 # ---------------------------------------------------------------------------
+# Gate filters of the path conveyor
+# ---------------------------------------------------------------------------
+
+case "a filter capacitor moved to another net fails the path pair" {
+    set long [edited_cell $path_long_cell path_cf_x_net {^(XCF_X\s+)gx} {\1gb}]
+    pair_fails [pair $path_cell $long] {"XCF_X differs:"}
+}
+
+case "a filter capacitor dropped from ccii_p_lz fails the path pair" {
+    set long [edited_cell $path_long_cell path_drop_cf_x {^XCF_X .*\n} {}]
+    pair_fails [pair $path_cell $long] {"XCF_X only in ccii_p:"}
+}
+
+case "a changed filter resistor length fails the path pair" {
+    set long [edited_cell $path_long_cell path_rf_b_length {^(XRF_B\s+.*)l=38u} {\1l=40u}]
+    pair_fails [pair $path_cell $long] {"XRF_B differs:" "l 40u"}
+}
+
+# ---------------------------------------------------------------------------
 # Inputs the check refuses
 # ---------------------------------------------------------------------------
 
@@ -145,4 +176,19 @@ case "the pair check refuses a file with no subcircuit" {
 case "the pair check refuses a Z-source net that reaches another device" {
     set long [edited_cell $long_cell long_zs_shared {^(XMA_2\s+)a } {\1zs1 }]
     script_refused [pair $plain_cell $long] "net zs1 of the Z source reaches XMA_2, XMZT_1 besides XMZB_1"
+}
+
+case "the pair check refuses an rppd line of two nets" {
+    set long [edited_cell $path_long_cell garbled_rppd_nets {^(XRF_A\s+ibias\s+ga)\s+vss} {\1}]
+    script_refused [pair $path_cell $long] "XRF_A has 2 nets, rppd takes 3"
+}
+
+case "the pair check refuses a cap_cmim line of three nets" {
+    set long [edited_cell $path_long_cell garbled_cmim_nets {^(XCF_A\s+ga\s+vss)} {\1 vss}]
+    script_refused [pair $path_cell $long] "XCF_A has 3 nets, cap_cmim takes 2"
+}
+
+case "the pair check refuses a filter capacitor on a Z-source net" {
+    set long [edited_cell $path_long_cell path_cf_z_inner {^(XCF_Z\s+)gz} {\1zs1}]
+    script_refused [pair $path_cell $long] "net zs1 of the Z source reaches XCF_Z, XMZT_1 besides XMZB_1"
 }

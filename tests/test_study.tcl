@@ -20,7 +20,15 @@ case "deck runner reads a good deck" {
     expect {abs($current - 1.0) < 1e-6} "current_ma = $current, not 1"
 }
 
+case "deck runner lets the rppd message of gmin stepping through" {
+    lassign [run_deck deck_rppd_body] code output folder
+    expect {$code == 0} "runner failed: $output"
+    set current [dict get [figures $folder/figures] current_ma]
+    expect {$current > 0.5 && $current < 2.0} "current_ma = $current, not 1.5 V over about 1.5 kohm"
+}
+
 foreach {name fragment} {
+    deck_warning      "jmax"
     deck_no_figure    "no figures"
     deck_empty_figure "unparsed figure"
     deck_garbled      "not a valid resistor"

@@ -27,7 +27,9 @@ Then `make` builds every view and `make test` passes the tests:
 open items of `signoff/pending`. `make help` lists every target with a line
 each. `make checks` runs the own checks alone, `make budget` measures the
 run times that `doc/run_budget.rst` records, and `make characterise` runs
-the conveyor benches that `doc/ccii.rst` reports (into `build/characterise/`).
+the conveyor benches that `doc/ccii.rst` reports (into `build/characterise/`),
+and `make path-units` the output-mirror unit study of the path conveyor
+(into `build/path_units/`).
 A failed build step prints the project's own error line first (for a
 description, the structure and its key), then the last lines of the tool's
 log under `build/log/`.
@@ -61,10 +63,10 @@ on this machine, so none is replaced.
 | Folder | Contents |
 |---|---|
 | `lib/` | the Tcl package `felqo` (descriptions, plans, the leaves `leaf_hbt`, `leaf_mos`, `leaf_mim` and `leaf_rppd`, tiler, netlist writer), the conveyor expressions `ccii_model.tcl`, the PCell script and the build steps |
-| `cells/` | hand-written schematics of the circuit cells: the conveyors `ccii` and `ccii_lz` |
+| `cells/` | hand-written schematics of the circuit cells: the conveyors `ccii` and `ccii_lz`, and the path conveyors `ccii_p` and `ccii_p_lz` |
 | `structures/` | one description for each matched structure |
-| `benches/` | ngspice decks and their post scripts (`ccii_op`, `ccii_ac`, `ccii_post.tcl`); `benches/study/` and `benches/matching/` hold decks that no block signs off |
-| `checks/` | own checks: centroid, guard ring, LU.b, wide-metal spacing on the tilings; the conveyor pair (`ccii` and `ccii_lz` alike outside the Z source) |
+| `benches/` | ngspice decks and their post scripts (`ccii_op`, `ccii_ac`, `ccii_path`, `ccii_post.tcl`), the mirror unit study (`path_units.tcl`, `path_units_table.tcl`); `benches/study/` and `benches/matching/` hold decks that no block signs off |
+| `checks/` | own checks: centroid, guard ring, LU.b, wide-metal spacing on the tilings; the conveyor pairs (`ccii` and `ccii_lz`, and `ccii_p` and `ccii_p_lz`, each alike outside the Z source) |
 | `signoff/` | `qosc.toml`, the locked `qosc.limits.toml`, and `pending` |
 | `tests/` | `run.tcl`, the test files, `cases/` (inputs written here), `faults/` (planted patches) and `misses` |
 | `doc/` | the library datasheet, own checks, design review table, bench rules and run budget |
