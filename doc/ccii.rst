@@ -422,8 +422,9 @@ never with a failed measure. ``tests/test_ccii.tcl`` runs both decks on a
 copy of the cell whose sinks and PMOS feed are cut from ``ibias``, and
 ``ccii_op`` at 0.8 V and 1.4 V of supply, and checks these numbers. It also
 runs both decks at tt and 502 Ω and checks the found Ic, α, the gain, the
-Rx ratio and the sense of the lags, and runs ``ccii_op`` on ``ccii_lz`` for
-the four string margins. For the figures that the post computes
+Rx ratio and the sense of the lags, runs ``ccii_op`` on ``ccii_lz`` for
+the four string margins, and runs both decks on ``ccii_p`` for its own
+bias units and unit counts. For the figures that the post computes
 (VCE, margin and Rx ratio) it checks that a value just past each limit of
 ``signoff/qosc.toml`` comes out past it, that the worst device is picked
 with the worst value first and last, and that each missing or garbled input
@@ -438,7 +439,9 @@ conveyors of the V1-to-V5 path need Rx = 1004 Ω at 400 MHz and 502 Ω at
 800 MHz (architecture, Section 5.6), and each bench finds the Ic that gives
 that Rx at its corner. The rows are listed in the following table, with
 the worst value on the schematic from ``make characterise`` on cf55751
-(the same values as in the whole ``signoff run``).
+(the same values as in the whole ``signoff run``), except the two mismatch
+rows, whose draws changed when the decks came to name the path cells
+(Section 9).
 
 .. list-table::
    :header-rows: 1
@@ -484,12 +487,12 @@ the worst value on the schematic from ``make characterise`` on cf55751
      - ``ccii_op.offset_mv``, 40 samples at tt
      - at most 5 mV
      - as ``ccii_offset_mv``
-     - missed: 13.2 mV
+     - missed: 13.0 mV (Section 9)
    * - ``ccii_alpha_mc``
      - ``ccii_ac.alpha``, 40 samples at tt
      - 0.98 to 1.02
      - as ``ccii_alpha``
-     - missed: 0.798
+     - missed: 0.812 to 1.212 (Section 9)
    * - ``ccii_follower_lag_deg`` (stretch)
      - ``ccii_ac.lag_fol_deg``
      - at most 3°
@@ -531,10 +534,10 @@ the schematic from the same run.
      - 0.989 at fast_cold, 1.013 at slow_hot, both 502 Ω
      - the same
    * - ``ccii_lz_offset_mc_mv``
-     - missed: 11.9 mV
+     - missed: 12.6 mV
      - another draw of the same loop (Section 9)
    * - ``ccii_lz_alpha_mc``
-     - missed: 0.790
+     - missed: 0.806 to 1.206
      - another draw of the same mirror (Section 9)
    * - ``ccii_lz_follower_lag_deg`` (stretch)
      - missed: 10.25°, slow_hot, 400 MHz
@@ -554,6 +557,9 @@ to VDD shows the same trend, 9.42° against 9.94° at tt and 400 MHz (one
 ``signoff sim`` run of ``ccii_ac`` on a scratch copy of cf55751, not
 committed). Filtering the gate line is one of the levers of the path lag
 study.
+
+``ccii_p`` and ``ccii_p_lz`` have the same twins (``ccii_p_offset_mv``
+and so on, with ``path = 1``), whose figures are in Section 11.
 
 Every row stands in ``signoff/pending`` while the cells have no layout. The
 two mismatch rows and the two lag rows of each cell are also missed on the
@@ -879,10 +885,11 @@ on the PMOS sources at slow_hot and 800 MHz.
 9 Mismatch
 ==========
 
-The mismatch rows of both cells run 40 samples at tt (seeds 1 to 40, the
+The mismatch rows of every cell run 40 samples at tt (seeds 1 to 40, the
 kit's mismatch sections), each sample with its own search. The figures
-below are from ``make characterise`` on cf55751 and are listed in the
-following table.
+below are from one ``signoff sim signoff/qosc.toml ccii_op ccii_ac
+ccii_path --schematic`` with the decks and cells of commit d15f066, the
+same as in the sign-off run, and are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -893,41 +900,82 @@ following table.
      - ``ccii_lz``, 1004 Ω
      - ``ccii_lz``, 502 Ω
    * - offset Vx − Vy, mean and σ
-     - −2.15 mV, 5.04 mV
-     - −2.26 mV, 4.94 mV
-     - +0.89 mV, 5.21 mV
-     - +0.63 mV, 5.11 mV
+     - −0.50 mV, 5.11 mV
+     - −0.46 mV, 5.07 mV
+     - +0.65 mV, 5.36 mV
+     - +0.74 mV, 5.29 mV
    * - offset, worst
-     - −13.11 mV
-     - −13.19 mV
-     - −11.94 mV
-     - −11.78 mV
+     - −12.71 mV
+     - −12.98 mV
+     - −12.54 mV
+     - −12.61 mV
    * - α, mean and σ
-     - 0.977, 0.087
-     - 0.976, 0.087
-     - 1.005, 0.098
-     - 1.005, 0.097
+     - 0.990, 0.091
+     - 0.989, 0.091
+     - 1.007, 0.107
+     - 1.006, 0.107
    * - α, range
-     - 0.798 to 1.161
-     - 0.798 to 1.160
-     - 0.790 to 1.189
-     - 0.790 to 1.188
+     - 0.813 to 1.212
+     - 0.812 to 1.211
+     - 0.806 to 1.206
+     - 0.806 to 1.205
    * - Z error current, σ and worst
-     - 4.78 µA, −10.6 µA
-     - 9.36 µA, −19.8 µA
-     - 5.21 µA, −12.4 µA
-     - 10.40 µA, −22.6 µA
+     - 5.91 µA, +14.5 µA
+     - 11.79 µA, +28.7 µA
+     - 6.06 µA, +14.4 µA
+     - 12.23 µA, +28.6 µA
    * - Ic found, range
-     - 189 to 244 µA
-     - 399 to 505 µA
-     - 190 to 240 µA
-     - 399 to 501 µA
+     - 203 to 250 µA
+     - 422 to 521 µA
+     - 198 to 247 µA
+     - 413 to 515 µA
 
-The two cells hold the same loop, so their spreads are two draws of one
-distribution. The values that a seed draws for a device depend on the
-cells that the deck names, and since cf55751 both decks name both cells.
-The figures that 11da766 gave for ``ccii`` (σ 5.21 mV and 5.11 mV, α 0.790
-to 1.189) now come out for ``ccii_lz``, and ``ccii`` draws a new set.
+The path cells are listed in the following table, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 40 samples
+     - ``ccii_p``, 1004 Ω
+     - ``ccii_p``, 502 Ω
+     - ``ccii_p_lz``, 1004 Ω
+     - ``ccii_p_lz``, 502 Ω
+   * - offset Vx − Vy, mean and σ
+     - +0.40 mV, 8.07 mV
+     - +0.97 mV, 7.67 mV
+     - +1.51 mV, 7.38 mV
+     - +1.50 mV, 7.20 mV
+   * - offset, worst
+     - +23.01 mV
+     - +19.19 mV
+     - +18.32 mV
+     - +17.70 mV
+   * - α, mean and σ
+     - 1.024, 0.121
+     - 1.023, 0.121
+     - 1.017, 0.148
+     - 1.016, 0.147
+   * - α, range
+     - 0.758 to 1.232
+     - 0.758 to 1.230
+     - 0.672 to 1.445
+     - 0.671 to 1.440
+   * - Z error current, σ and worst
+     - 8.07 µA, −21.8 µA
+     - 14.73 µA, −35.7 µA
+     - 7.94 µA, +21.1 µA
+     - 16.09 µA, +43.7 µA
+   * - Ic found, range
+     - 201 to 298 µA
+     - 445 to 631 µA
+     - 202 to 304 µA
+     - 429 to 683 µA
+
+The two cells of each pair hold the same loop, so their spreads are two
+draws of one distribution. The values that a seed draws for a device
+depend on the cells that the deck names, and the decks now name all four
+cells, so ``ccii`` and ``ccii_lz`` draw other sets than on cf55751 (σ 5.04
+and 5.21 mV there).
 
 The spread comes from the HBTs. The kit draws one area value for each
 npn13G2 instance, and Q1 and Q2 are one unit each and Q4 and Q5 two units
@@ -936,8 +984,9 @@ or two units. The architecture's sketch gave 5.6 mV σ for the offset and
 0.8 to 1.0 dB for each two-plus-two mirror, which these figures repeat. The
 Z error current is about the offset over Rx, because the offset moves the
 X current when X is held. Meeting 5 mV and 2% over 40 samples needs more
-units in the loop and the mirror, and each unit adds lag, so the counts are
-chosen in the path lag study from a table of lag against spread.
+units in the loop and the mirror, and each unit adds lag. The path cells
+hold fewer units (one-unit Q4 and Q5), so their spreads are wider, and the
+count is chosen from the table of lag against spread in Section 14.
 
 10 Supply current and tuning range
 ==================================
@@ -1007,8 +1056,8 @@ halving fault made on CCII3, which keeps the two-unit mirror of ``ccii``.
 
 The figures of ``ccii_p`` on its rows are listed in the following table,
 from one ``signoff sim signoff/qosc.toml ccii_op ccii_ac ccii_path
---schematic`` on the working tree of this section (the same decks as the
-sign-off run). ``ccii_p_lz`` gives the same figures within the last
+--schematic`` with the decks and cells of commit d15f066 (the same as in
+the sign-off run). ``ccii_p_lz`` gives the same figures within the last
 printed digit, except in the mismatch rows, whose draws differ.
 
 .. list-table::
@@ -1174,7 +1223,719 @@ The path cell draws 22% to 26% more, because the A branch doubles and
 the denser units need 7% to 13% more Ic for the same Rx (their re and rb
 are divided by fewer units).
 
-11 Open items
+13 Path lag study
+=================
+
+The path variant was found by trying the levers of the plan one at a time
+and together. Each attempt is a variant of the path pair, run on the path
+bench at the three corners (band points and crossings) and on a copy of
+``ccii_ac`` without its device probes at 502 Ω, which also printed the
+offset with X open. The variant netlists were written by a scratch
+generator from the parameters listed below and are not kept in the
+repository. Every run was a ``signoff sim`` with the benches of commit
+d15f066, on that session's scratch copies. The chosen attempt, 36, is ``ccii_p`` as committed, and its
+figures agree with those of Section 12 to the printed digit.
+
+The columns give the unit counts of Q1, Q2, Q3 and Q4 (Q5 as Q4), the
+path lag at 800 MHz at tt, slow_hot and fast_cold, the worst path lag at
+400 MHz, the worst crossing (452 Ω or 552 Ω at 800 MHz), the follower and
+mirror lags over the corners, the worst offset, Ic at tt and 800 MHz, the
+supply of one conveyor at slow_hot and 800 MHz, and an area estimate. The
+estimate counts 78 µm² for each HBT unit (the area of ``hbt_quad`` over
+its 16 places, dummies and ring included), three times the gate area of
+each MOS unit, each MIM plate with 1 µm around it, and 2.5 times the body
+of each rppd, for the cell with the short Z source. The attempts are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Levers
+     - Path lag, 800 MHz (tt, slow_hot, fast_cold)
+     - 400 MHz, worst
+     - Crossing, worst
+     - Follower lag
+     - Mirror lag
+     - Offset, worst
+     - Ic, tt
+     - Supply, slow_hot
+     - Area (µm²)
+     - Outcome
+   * - 1
+     - ccii and ccii_lz as built
+     - 9.28°, 10.45°, 8.32°
+     - 10.19°
+     - 11.28°
+     - 8.74–10.40°
+     - 3.50–4.40°
+     - −2.84 mV
+     - 456 µA
+     - 0.83 mA
+     - 1795
+     - reference: the plain cells
+   * - 2
+     - filters 20 kΩ, 50 fF, units 1/1/4/2
+     - 8.66°, 9.80°, 7.74°
+     - 9.34°
+     - 10.64°
+     - 7.99–9.63°
+     - 3.38–4.29°
+     - −2.83 mV
+     - 457 µA
+     - 0.83 mA
+     - 2445
+     - filters alone: 0.4° to 0.7° less
+   * - 3
+     - units 1/1/4/2, NMOS 4/1 µm, PMOS 8/0.9 µm
+     - 8.33°, 9.81°, 7.35°
+     - 9.22°
+     - 10.46°
+     - 6.98–8.92°
+     - 2.82–3.76°
+     - −4.97 mV
+     - 461 µA
+     - 0.83 mA
+     - 1522
+     - narrow units alone: 1° off, offset near 5 mV
+   * - 4
+     - A at Ic/4 a side, units 2/1/2/2
+     - 6.09°, 6.88°, 5.48°
+     - 6.78°
+     - 7.40°
+     - 6.21–7.21°
+     - 3.51–4.37°
+     - −2.29 mV
+     - 470 µA
+     - 1.00 mA
+     - 1730
+     - A branch at Ic/4: floating resistor 5.0° to 1.5° at tt
+   * - 5
+     - A at Ic/4 a side, units 1/1/4/2
+     - 7.13°, 8.09°, 6.34°
+     - 7.78°
+     - 8.68°
+     - 7.06–8.38°
+     - 3.49–4.39°
+     - −2.26 mV
+     - 455 µA
+     - 0.96 mA
+     - 1886
+     - A branch at Ic/4 with Q1 of one unit: less gain than a2
+   * - 6
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/2/2
+     - 5.45°, 6.22°, 4.89°
+     - 5.88°
+     - 6.74°
+     - 5.45–6.42°
+     - 3.37–4.24°
+     - −2.28 mV
+     - 470 µA
+     - 1.00 mA
+     - 2380
+     - filters with the A branch: 0.6° less
+   * - 7
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/2/2, NMOS 4/1 µm, PMOS 8/0.9 µm
+     - 4.53°, 5.62°, 3.97°
+     - 4.88°
+     - 5.92°
+     - 3.66–4.97°
+     - 2.79–3.69°
+     - −5.43 mV
+     - 474 µA
+     - 1.00 mA
+     - 2061
+     - narrow units: mirror lag falls, offset −5.4 mV
+   * - 8
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/2/2, NMOS 2/1 µm, PMOS 4/0.9 µm
+     - 4.14°, 6.56°, 3.49°
+     - 4.56°
+     - 6.68°
+     - 2.69–4.73°
+     - 2.49–3.58°
+     - −76.01 mV
+     - 485 µA
+     - 0.99 mA
+     - 1902
+     - PMOS of 4 µm: sources leave saturation, offset −76 mV
+   * - 9
+     - filters 39 kΩ, 101 fF, A at Ic/4 a side, units 2/1/2/2, NMOS 4/1 µm, PMOS 8/0.9 µm
+     - 4.47°, 5.63°, 3.91°
+     - 4.77°
+     - 5.90°
+     - 3.63–5.07°
+     - 2.80–3.71°
+     - −5.42 mV
+     - 474 µA
+     - 1.00 mA
+     - 2605
+     - twice the filter: 0.1° only, 540 µm² more
+   * - 10
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/2/2, NMOS 4/1 µm, PMOS 8/0.9 µm, ng 1
+     - 4.94°, 6.11°, 4.34°
+     - 5.35°
+     - 6.45°
+     - 4.45–5.95°
+     - 3.05–4.03°
+     - −5.72 mV
+     - 473 µA
+     - 1.00 mA
+     - 2061
+     - one finger a unit: worse than two
+   * - 11
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/2/2, NMOS 2/0.5 µm, PMOS 4/0.45 µm
+     - 4.16°, 4.99°, 3.65°
+     - 4.56°
+     - 5.34°
+     - 2.86–3.58°
+     - 2.50–3.29°
+     - −8.00 mV
+     - 483 µA
+     - 0.99 mA
+     - 1822
+     - short PMOS: offset −8 mV
+   * - 12
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/2/2, NMOS 3/1 µm, PMOS 6/0.9 µm
+     - 4.31°, 5.84°, 3.73°
+     - 4.66°
+     - 6.11°
+     - 3.18–4.82°
+     - 2.64–3.61°
+     - −20.08 mV
+     - 477 µA
+     - 0.99 mA
+     - 1981
+     - PMOS of 6 µm: offset −20 mV
+   * - 13
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1
+     - 4.05°, 4.61°, 3.71°
+     - 4.38°
+     - 4.99°
+     - 4.85–5.57°
+     - 2.44–3.04°
+     - −5.65 mV
+     - 521 µA
+     - 1.14 mA
+     - 2068
+     - one-unit Q3, Q4, Q5: mirror 1° less, offset −5.7 mV
+   * - 14
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 8/0.9 µm
+     - 3.21°, 4.27°, 2.84°
+     - 3.46°
+     - 4.41°
+     - 3.09–4.39°
+     - 1.85–2.49°
+     - −13.01 mV
+     - 526 µA
+     - 1.13 mA
+     - 1749
+     - with narrow units: 4.27°, offset −13 mV
+   * - 15
+     - A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 8/0.9 µm
+     - 3.87°, 4.45°, 3.44°
+     - 4.37°
+     - 4.89°
+     - 3.98–4.62°
+     - 1.88–2.55°
+     - −13.01 mV
+     - 526 µA
+     - 1.13 mA
+     - 1099
+     - without filters: 0.2° to 0.7° more
+   * - 16
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 3/1 µm, PMOS 6/0.9 µm
+     - 3.03°, 4.40°, 2.62°
+     - 3.25°
+     - 4.56°
+     - 2.63–4.08°
+     - 1.69–2.34°
+     - −38.84 mV
+     - 530 µA
+     - 1.12 mA
+     - 1669
+     - PMOS of 6 µm: offset −39 mV
+   * - 17
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 2/1 µm, PMOS 4/0.9 µm
+     - 2.89°, 5.03°, 2.40°
+     - 3.16°
+     - 5.14°
+     - 2.15–2.52°
+     - 1.53–1.77°
+     - −2.60 mV
+     - 540 µA
+     - 1.13 mA
+     - 1590
+     - PMOS of 4 µm: dead at slow_hot
+   * - 18
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 6/0.9 µm
+     - 3.12°, 4.46°, 2.73°
+     - 3.37°
+     - 4.64°
+     - 2.85–4.26°
+     - 1.69–2.34°
+     - −38.97 mV
+     - 526 µA
+     - 1.13 mA
+     - 1711
+     - PMOS of 6 µm: offset −39 mV
+   * - 19
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 4/0.45 µm
+     - 3.04°, 3.75°, 2.69°
+     - 3.27°
+     - 3.94°
+     - 2.67–3.40°
+     - 1.55–2.03°
+     - −13.30 mV
+     - 525 µA
+     - 1.12 mA
+     - 1636
+     - short PMOS: 3.75°, offset −13 mV, α 0.977 at slow_hot
+   * - 20
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 2/0.5 µm, PMOS 8/0.9 µm
+     - 3.03°, 4.06°, 2.68°
+     - 3.31°
+     - 4.19°
+     - 2.71–3.88°
+     - 1.85–2.49°
+     - −12.92 mV
+     - 539 µA
+     - 1.13 mA
+     - 1623
+     - short NMOS: 4.06°, offset −13 mV from the narrow PMOS
+   * - 21
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm
+     - 3.65°, 4.26°, 3.28°
+     - 3.91°
+     - 4.59°
+     - 4.03–4.82°
+     - 2.45–3.05°
+     - −5.29 mV
+     - 527 µA
+     - 1.14 mA
+     - 1900
+     - full PMOS: offset −5.3 mV from re·Ic/8 in the loop
+   * - 22
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 12/0.9 µm
+     - 3.43°, 4.10°, 3.06°
+     - 3.67°
+     - 4.37°
+     - 3.56–4.41°
+     - 2.15–2.75°
+     - −6.06 mV
+     - 526 µA
+     - 1.14 mA
+     - 1825
+     - PMOS of 12 µm: offset −6.1 mV
+   * - 23
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 24/0.9 µm
+     - 4.11°, 4.70°, 3.73°
+     - 4.42°
+     - 5.08°
+     - 4.94–5.73°
+     - 3.04–3.68°
+     - −4.73 mV
+     - 527 µA
+     - 1.14 mA
+     - 2052
+     - PMOS of 24 µm: more lag, offset −4.7 mV
+   * - 24
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 16/1.2 µm
+     - 3.61°, 4.33°, 3.23°
+     - 3.86°
+     - 4.62°
+     - 3.98–4.96°
+     - 2.43–3.10°
+     - −5.44 mV
+     - 527 µA
+     - 1.14 mA
+     - 2001
+     - longer PMOS: no gain
+   * - 25
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, ng 4
+     - 3.67°, 4.29°, 3.30°
+     - 3.93°
+     - 4.61°
+     - 4.06–4.86°
+     - 2.48–3.08°
+     - −5.27 mV
+     - 527 µA
+     - 1.14 mA
+     - 1900
+     - four fingers: no gain
+   * - 26
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 2/0.5 µm
+     - 3.47°, 4.05°, 3.11°
+     - 3.76°
+     - 4.36°
+     - 3.64–4.31°
+     - 2.45–3.06°
+     - −4.87 mV
+     - 539 µA
+     - 1.14 mA
+     - 1774
+     - short NMOS: 4.05°, offset −4.9 mV
+   * - 27
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 8/0.9 µm, emitter rppd 50 Ω
+     - 3.07°, 4.24°, 2.70°
+     - 3.37°
+     - 4.38°
+     - 2.94–4.30°
+     - 1.82–2.49°
+     - −14.45 mV
+     - 599 µA
+     - 1.30 mA
+     - 1759
+     - emitter rppd alone: no lead
+   * - 28
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 8/0.9 µm, emitter rppd 50 Ω, 101 fF on Q5
+     - 2.68°, 3.78°, 2.39°
+     - 3.25°
+     - 3.95°
+     - 2.96–4.33°
+     - 1.60–2.18°
+     - −14.45 mV
+     - 599 µA
+     - 1.30 mA
+     - 1863
+     - emitter zero of 100 fF: 3.78°, offset −14 mV
+   * - 29
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 8/0.9 µm, emitter rppd 50 Ω, 198 fF on Q5
+     - 2.31°, 3.34°, 2.09°
+     - 3.13°
+     - 3.54°
+     - 2.97–4.35°
+     - 1.39–1.89°
+     - −14.45 mV
+     - 599 µA
+     - 1.30 mA
+     - 1941
+     - emitter zero of 200 fF: 3.34°, offset −14 mV
+   * - 30
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/1/1/1, NMOS 4/1 µm, PMOS 8/0.9 µm, emitter rppd 50 Ω, 198 fF on Q5, Q3 too
+     - 2.05°, 3.22°, 1.85°
+     - 3.01°
+     - 3.43°
+     - 2.93–4.30°
+     - 1.32–1.81°
+     - −45.31 mV
+     - 692 µA
+     - 1.51 mA
+     - 1951
+     - rppd on Q3 too: offset −45 mV at slow_hot
+   * - 31
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1
+     - 4.61°, 5.27°, 4.15°
+     - 4.88°
+     - 5.68°
+     - 5.34–6.30°
+     - 2.42–3.04°
+     - −2.34 mV
+     - 487 µA
+     - 1.04 mA
+     - 2068
+     - every unit at Ic/4: offset −2.3 mV
+   * - 32
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 4/1 µm
+     - 4.16°, 4.85°, 3.68°
+     - 4.38°
+     - 5.21°
+     - 4.50–5.49°
+     - 2.43–3.06°
+     - −2.16 mV
+     - 492 µA
+     - 1.04 mA
+     - 1900
+     - NMOS of 4 µm
+   * - 33
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 4/1 µm, PMOS 12/0.9 µm
+     - 3.92°, 4.64°, 3.45°
+     - 4.13°
+     - 4.96°
+     - 4.02–5.03°
+     - 2.14–2.75°
+     - −2.71 mV
+     - 491 µA
+     - 1.04 mA
+     - 1825
+     - PMOS of 12 µm: offset −2.7 mV
+   * - 34
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 4/1 µm, PMOS 8/0.9 µm
+     - 3.69°, 4.64°, 3.23°
+     - 3.90°
+     - 4.84°
+     - 3.53–4.82°
+     - 1.83–2.48°
+     - −5.35 mV
+     - 491 µA
+     - 1.04 mA
+     - 1749
+     - PMOS of 8 µm: offset −5.4 mV
+   * - 35
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 2/0.5 µm, PMOS 8/0.9 µm
+     - 3.48°, failed, 3.04°
+     - 3.73°
+     - 4.58°
+     - 3.15–4.30°
+     - 1.83–2.48°
+     - −5.28 mV
+     - 503 µA
+     - failed mA
+     - 1623
+     - PMOS of 8 µm: dead at slow_hot
+   * - 36
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 2/0.5 µm
+     - 3.95°, 4.60°, 3.50°
+     - 4.21°
+     - 4.95°
+     - 4.11–4.97°
+     - 2.43–3.06°
+     - −1.91 mV
+     - 503 µA
+     - 1.04 mA
+     - 1774
+     - chosen: ccii_p
+   * - 37
+     - filters 39 kΩ, 101 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 2/0.5 µm
+     - 3.89°, 4.55°, 3.42°
+     - 4.07°
+     - 4.90°
+     - 4.04–4.97°
+     - 2.46–3.10°
+     - −1.89 mV
+     - 503 µA
+     - 1.04 mA
+     - 2319
+     - twice the filter: 0.05°, 545 µm² more
+   * - 38
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 2/0.5 µm, ng 4
+     - 3.97°, 4.63°, 3.52°
+     - 4.23°
+     - 4.97°
+     - 4.15–5.01°
+     - 2.45–3.09°
+     - −1.89 mV
+     - 503 µA
+     - 1.04 mA
+     - 1774
+     - four fingers: no gain
+   * - 39
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 2/2/2/1, NMOS 2/0.5 µm
+     - 4.03°, 4.64°, 3.60°
+     - 4.39°
+     - 5.02°
+     - 4.06–4.81°
+     - 2.43–3.06°
+     - −2.14 mV
+     - 503 µA
+     - 1.04 mA
+     - 2008
+     - Q1 and Q2 of two units: no gain
+   * - 40
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/4/2, NMOS 2/0.5 µm
+     - 5.81°, 6.74°, 5.09°
+     - 6.21°
+     - 7.27°
+     - 5.05–6.25°
+     - 3.38–4.29°
+     - −2.04 mV
+     - 469 µA
+     - 0.96 mA
+     - 2242
+     - the two-unit mirror at Ic/8 a unit
+   * - 41
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 2/0.5 µm, emitter rppd 50 Ω, 198 fF on Q5
+     - 2.94°, 3.41°, 2.67°
+     - 3.82°
+     - 3.82°
+     - 3.92–4.77°
+     - 1.99–2.44°
+     - +7.14 mV
+     - 570 µA
+     - 1.19 mA
+     - 1967
+     - emitter zero on the mirror: offset +7.1 mV
+   * - 42
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 2/0.5 µm, emitter rppd 50 Ω, 198 fF on Q5, Q3 too
+     - 2.61°, 3.08°, 2.37°
+     - 3.65°
+     - 3.48°
+     - 3.78–4.64°
+     - 1.92–2.37°
+     - −2.44 mV
+     - 651 µA
+     - 1.37 mA
+     - 1977
+     - and rppd on each Q3 unit: meets 4°, supply +31%
+   * - 43
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 2/0.5 µm, emitter rppd 50 Ω, 101 fF on Q5, Q3 too
+     - 2.99°, 3.55°, 2.68°
+     - 3.77°
+     - 3.91°
+     - 3.77–4.61°
+     - 2.14–2.68°
+     - −2.44 mV
+     - 651 µA
+     - 1.37 mA
+     - 1898
+     - zero of 100 fF: 3.91° at the crossing
+   * - 44
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 4/1 µm, emitter rppd 50 Ω, 198 fF on Q5, Q3 too
+     - 2.80°, 3.33°, 2.53°
+     - 3.81°
+     - 3.73°
+     - 4.14–5.17°
+     - 1.92–2.35°
+     - −2.77 mV
+     - 635 µA
+     - 1.37 mA
+     - 2103
+     - NMOS of 4 µm: Vx/Vy unchanged
+   * - 45
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 3/0.75 µm, emitter rppd 50 Ω, 198 fF on Q5, Q3 too
+     - 2.72°, 3.22°, 2.46°
+     - 3.74°
+     - 3.62°
+     - 3.97–4.91°
+     - 1.92–2.36°
+     - −2.50 mV
+     - 643 µA
+     - 1.37 mA
+     - 2029
+     - NMOS of 3 µm: Vx/Vy unchanged
+   * - 46
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 2/0.5 µm, emitter rppd 25 Ω, 399 fF on Q5, Q3 too
+     - 3.30°, 3.85°, 2.96°
+     - 3.96°
+     - 4.23°
+     - 4.07–4.92°
+     - 2.17–2.70°
+     - −2.13 mV
+     - 568 µA
+     - 1.18 mA
+     - 2129
+     - 25 ohm, 400 fF: 4.23° at the crossing
+   * - 47
+     - filters 20 kΩ, 50 fF, A at Ic/4 a side, units 1/1/2/1, NMOS 2/0.5 µm, emitter rppd 25 Ω, 700 fF on Q5, Q3 too
+     - 3.00°, 3.49°, 2.72°
+     - 3.87°
+     - 3.90°
+     - 4.09–4.94°
+     - 2.01–2.46°
+     - −2.13 mV
+     - 568 µA
+     - 1.18 mA
+     - 2351
+     - 25 ohm, 700 fF: meets 4° by 0.10°, supply +14%
+
+Four results set the choice. The A branch at Ic/4 a side is the largest
+single lever, because it halves the impedance of A and B that the follower
+drives, and it takes the floating resistor's own lag from 5° to about 1°.
+One-unit Q4 and Q5 at Ic/4 a unit take about 1° off the mirror of CCII2,
+which is then most of the remaining path lag. Narrow PMOS sources cut the
+lag further, but at slow_hot their larger Vsg puts the sources' drains
+further from the reference diode's (finding R13), and the offset reaches
+−5 mV at 8 µm and −39 mV at 6 µm, so the PMOS unit stays at 16 µm. A loop
+whose units carry unequal currents (Q1 of two units against one-unit Q2,
+Q3 and Q4, attempts 13 to 26) leaves re·Ic/8 in the loop, which attempts
+31 to 39 remove by running every unit at Ic/4.
+
+The emitter zero of the plan (attempts 41 to 47) meets 4° at every corner
+and crossing when Q3 carries matching emitter resistors, which keep the
+loop offset within 2.8 mV. It does so by raising Rx·Ic, so the same Rx
+needs 13% to 29% more Ic. At slow_hot and 800 MHz a path conveyor then
+draws 1.18 mA (attempt 47, 25 Ω and 700 fF) or 1.37 mA (attempt 42, 50 Ω
+and 200 fF), against 1.04 mA for the chosen cell and 0.83 mA for
+``ccii``. The plan's budget (architecture, Section 5.6) holds about
+1.0 mA for each path conveyor at that point, and it is already within
+0.1 mA to 0.4 mA of the 6 mA row with the levelling buffers. Three path
+conveyors at 1.18 mA to 1.37 mA would take 0.4 mA to 1.0 mA more than
+the chosen cell, so the emitter zero is not taken. Attempt 47 also meets the crossing by 0.10°
+only, which the wiring of the layout will use up. ``ccii_p`` is attempt
+36, which misses 4° at slow_hot by 0.6° at the band points and 0.95° at
+the crossing. Its path lag spans 3.19° to 4.95° over corners, band points
+and crossings, about the span of attempt 42 (1.99° to 3.65°), so the lead
+that G5 must track varies about as much with either. The emitter zero
+stays the lever at hand if the supply budget allows it once the
+oscillator's own current is measured.
+
+14 Output mirror unit count
+===========================
+
+The output mirror of the path cell was run at one to four units a side,
+Q4 and Q5 of N units each and Q3 of 2·N, so that J1·J3 = J2·J4 holds and
+the emitter drops still cancel (each mirror unit then carries Ic/(4·N)).
+``make path-units`` writes the cells with ``benches/path_units.tcl``, runs
+``ccii_op`` and ``ccii_ac`` over 40 mismatch samples at tt and 502 Ω, and
+``ccii_ac`` and ``ccii_path`` at the three corners, and writes the table
+with ``benches/path_units_table.tcl``. The amplitude ratio of the
+oscillator follows √(αa·α2/α3) (finding R25), so its spread is
+(20/ln 10)·½·√(2·σp² + σ3²), where σp is the σ of ln α of the path cell
+(CCIIa and CCII2, drawn apart) and σ3 that of ``ccii`` (CCII3), 0.0930.
+The results of one ``make path-units`` with the benches and cells of
+commit d15f066 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Mirror lag, tt, 800 MHz
+     - Path lag, worst corner, 800 MHz
+     - α, mean and σ
+     - α, range
+     - Offset σ
+     - Offset, worst
+     - Amplitude ratio σ
+   * - 1
+     - 2.70°
+     - 4.60°
+     - 1.023, 0.121
+     - 0.758 to 1.230
+     - 7.67 mV
+     - 19.2 mV
+     - 0.85 dB
+   * - 2
+     - 3.79°
+     - 6.74°
+     - 0.993, 0.080
+     - 0.840 to 1.163
+     - 5.71 mV
+     - 12.7 mV
+     - 0.64 dB
+   * - 3
+     - 4.89°
+     - 8.81°
+     - 1.010, 0.082
+     - 0.845 to 1.236
+     - 6.55 mV
+     - 16.4 mV
+     - 0.64 dB
+   * - 4
+     - 6.00°
+     - 10.86°
+     - 0.998, 0.074
+     - 0.838 to 1.146
+     - 5.46 mV
+     - 13.0 mV
+     - 0.60 dB
+
+Each unit a side adds about 1.1° of mirror lag and 2.1° of path lag,
+because the units add junction capacitance on X while the current stays
+Ic/4 and the density falls. No count meets the rows of 2% on α and 5 mV
+on the offset over 40 samples. The α spread falls from 0.121 to about
+0.08 from one unit to two and little beyond, and the amplitude ratio
+from 0.85 dB to 0.64 dB σ. The offset falls from 7.7 mV to about 5.5 mV
+σ, because Q3 and Q4 grow with N, but the one-unit Q1 and Q2 keep it
+above 5 mV. The count is therefore
+one unit a side in ``ccii_p`` and ``ccii_p_lz``. Two units would cost
+2.1° of path lag, which the 4° row cannot give, for 0.21 dB of ratio
+spread, and the ratio is levelled at the outputs in any case
+(architecture, Section 5.9). CCII3 keeps the two-unit mirror of
+``ccii_lz``, where lag costs no I/Q error, and the halving fault is made
+there. With σ 0.121 an α of a path cell is 0.76 to 1.23 over 40 samples,
+and the Z error current that follows is for the DC servos of the
+oscillator (finding R20).
+
+15 Open items
 =============
 
 The items below are open, and each has its row in ``signoff/pending``.
@@ -1184,19 +1945,26 @@ The items below are open, and each has its row in ``signoff/pending``.
 
    * - Item
      - State
-   * - layout of ``ccii`` and ``ccii_lz``
-     - not built yet; every conveyor row holds the schematic
+   * - layout of the four conveyor cells
+     - not built yet; every conveyor and path row holds the schematic
    * - offset and α over mismatch
-     - missed on the schematic (Section 9)
+     - missed on the schematic by every cell (Sections 9 and 14)
+   * - path lag
+     - missed on the schematic at slow_hot, 4.60° at 800 MHz and 4.95° at
+       the 552 Ω crossing, against 4° (Sections 12 and 13)
    * - follower and mirror lags
-     - missed on the schematic: 8.7° to 10.6° and 3.4° to 4.4° at the
-       band points, against 3° and 1.5°
+     - missed on the schematic: 8.7° to 10.6° and 3.4° to 4.4° for
+       ``ccii``, 4.1° to 5.0° and 2.4° to 3.1° for ``ccii_p``, against 3°
+       and 1.5°. The path lag is the figure designed to (finding R19).
+   * - supply of the path cells
+     - 1.04 mA a conveyor at slow_hot and 800 MHz, about the plan's
+       budget. The oscillator's supply row is not built yet.
    * - the B signal in the PMOS reference
-     - QR follows B, so MR2's output conductance (gr, 4.8 µS at tt and
-       502 Ω) moves the PMOS gate line with the signal. The Z source then
-       carries 2·gr·Vb, about 0.5% of the Z current that 1/Rx gives at
-       502 Ω. Filtering the base of QR is one of the gate-line levers of
-       the path lag study.
+     - QR follows B, so MR2's output conductance (gr, 4.8 µS in ``ccii``
+       and 11.3 µS in ``ccii_p`` at tt and 502 Ω) moves the PMOS gate line
+       with the signal, and the Z source carries 2·gr·Vb. The gate filters
+       of ``ccii_p`` (20 kΩ and 50 fF, a pole near 160 MHz) cut it at the
+       band frequencies but not at low frequency.
    * - rows on the extracted cell
      - both decks probe devices by name (``@q``, ``@n``), and ``signoff``
        renumbers the devices of an extracted cell, so the device figures

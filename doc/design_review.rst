@@ -73,7 +73,7 @@ yet, the row names its entry in ``signoff/pending``.
      - Real HV MOS bias doubles the conveyor lag, so the V1-to-V5 path lags 8° to 11° and a fixed lead leaves about ±2.5° over corners.
      - blocks the 3° row
      - Per-conveyor targets of 3° (follower) and 1.5° (mirror) at 800 MHz, met by gate-line filtering, denser units and small drain capacitance; a quadrature-error loop as the fallback.
-     - Partly built: the path conveyors ``ccii_p`` and ``ccii_p_lz`` carry the levers (filtered gates, A branch at Ic/4 a side, every HBT unit at Ic/4, NMOS units of 2 µm by 0.5 µm), and the path bench ``ccii_path`` measures them in the path. Its rows are missed at slow_hot, 4.60° at 800 MHz against 4° (``qosc:spec:path_lag_deg/schematic``), with 40 attempts recorded in ``doc/ccii.rst``, section 13. The per-conveyor stretch rows of ``ccii_p`` are missed at 4.1° to 5.0° and 2.4° to 3.1° (``felqo:spec:ccii_p_follower_lag_deg``, ``felqo:spec:ccii_p_mirror_lag_deg``), against 8.7° to 10.6° and 3.4° to 4.4° for ``ccii``. Not built yet: the same after extraction (``felqo:cell:ccii``).
+     - Partly built: the path conveyors ``ccii_p`` and ``ccii_p_lz`` carry the levers (filtered gates, A branch at Ic/4 a side, every HBT unit at Ic/4, NMOS units of 2 µm by 0.5 µm), and the path bench ``ccii_path`` measures them in the path. Its rows are missed at slow_hot, 4.60° at 800 MHz against 4° (``qosc:spec:path_lag_deg/schematic``), with 47 attempts recorded in ``doc/ccii.rst``, section 13; the emitter zero meets 4° but needs 13% to 29% more Ic, beyond the plan's supply budget. The per-conveyor stretch rows of ``ccii_p`` are missed at 4.1° to 5.0° and 2.4° to 3.1° (``felqo:spec:ccii_p_follower_lag_deg``, ``felqo:spec:ccii_p_mirror_lag_deg``), against 8.7° to 10.6° and 3.4° to 4.4° for ``ccii``. Not built yet: the same after extraction (``felqo:cell:ccii``).
    * - R12
      - At VCM = 1.60 V the X and Z sources keep only 0.195 V at slow_hot and 2.25 V.
      - degrades swing and the slow corner
@@ -118,7 +118,7 @@ yet, the row names its entry in ``signoff/pending``.
      - Mismatch turns Z error currents into X currents, spreads f0, the I/Q error and the amplitude ratio.
      - blocks the Monte Carlo rows
      - DC servos, loop devices sized for 5 mV over 40 samples, more output-mirror units.
-     - Partly built: ``ccii_op`` prints the Z error current, σ 5.2 µA at 400 MHz and 10.4 µA at 800 MHz over 40 samples (``make characterise`` on 11da766, ``doc/ccii.rst``, section 9), and the offset row over 40 samples is missed at 11.9 mV (``qosc:spec:ccii_offset_mc_mv/schematic``). Not built yet: the servos and the ``iq`` rows.
+     - Partly built: ``ccii_op`` prints the Z error current, σ 5.2 µA at 400 MHz and 10.4 µA at 800 MHz over 40 samples (``make characterise`` on 11da766, ``doc/ccii.rst``, section 9), and the offset row over 40 samples is missed at 13.0 mV for ``ccii`` and 23.0 mV for ``ccii_p`` (``qosc:spec:ccii_offset_mc_mv/schematic``, ``qosc:spec:ccii_p_offset_mc_mv/schematic``). The path cells' Z error current has σ 14.7 µA at 800 MHz (``doc/ccii.rst``, section 9). Not built yet: the servos and the ``iq`` rows.
    * - R21
      - Servos on the same node close an undamped second loop through the cross gains.
      - blocks the phase and amplitude rows
@@ -143,7 +143,7 @@ yet, the row names its entry in ``signoff/pending``.
      - The amplitude ratio follows the mirror gains, which no DC servo trims; two-plus-two mirrors give 0.72 dB σ.
      - blocks the Monte Carlo amplitude row
      - Parallel units where they cost no lag; α σ tabulated against mirror lag before the counts are fixed.
-     - Partly built: row ``ccii_alpha_mc`` over 40 samples, missed with σ 0.098 and a worst of 0.790 for the two-unit mirror (``qosc:spec:ccii_alpha_mc/schematic``). Not built yet: the table against lag, which is the path lag study's.
+     - Partly built: rows ``ccii_alpha_mc`` and ``ccii_p_alpha_mc`` over 40 samples, missed with σ 0.091 for the two-unit mirror of ``ccii`` and 0.121 for the one-unit mirror of ``ccii_p`` (``qosc:spec:ccii_alpha_mc/schematic``, ``qosc:spec:ccii_p_alpha_mc/schematic``). ``make path-units`` tabulates the path cell at one to four mirror units a side: mirror lag 2.70° to 6.00°, path lag 4.60° to 10.86°, α σ 0.121 to 0.074 and the implied amplitude-ratio σ 0.85 dB to 0.60 dB (``doc/ccii.rst``, section 14). One unit is kept, because each further unit costs 2.1° of path lag. Not built yet: the ``iq`` amplitude row (``qosc:spec:iq_amplitude_mc_db``).
    * - R26
      - With the servos the amplitude ratio still misses 1 dB in 4 to 7 of 40 samples.
      - blocks the Monte Carlo amplitude row

@@ -109,8 +109,8 @@ finding R8 in ``doc/design_review.rst``.
 5 Conveyor benches
 ==================
 
-The conveyor benches ``ccii_op`` and ``ccii_ac`` run on the ``ccii`` and
-the ``ccii_lz`` schematic (``lz = 0`` and ``lz = 1``) at both band points
+The conveyor benches ``ccii_op`` and ``ccii_ac`` run on the ``ccii``, the
+``ccii_lz`` and the two path schematics (``lz`` and ``path``) at both band points
 (1004 Ω and 502 Ω), each with its own search for Ic. The times below are
 wall times of ``signoff sim signoff/qosc.toml BENCH --corner CORNER
 --schematic --samples 0 --at rx_target=1004,502 --at lz=N`` under
@@ -145,7 +145,24 @@ wall times of ``signoff sim signoff/qosc.toml BENCH --corner CORNER
 ``ccii_lz`` instance for its Rz. That instance went when ``ccii_lz`` got
 runs of its own.
 
-The sign-off runs each bench 172 times: two cells, three corners at two
-points, and 40 mismatch samples at tt at two points. ``signoff run
-signoff/qosc.toml --only spec`` took 147 s under ``taskset -c 0,1`` on
-commit 2ab47ea (130 s on 735cf1a, with ``ccii`` alone).
+The path cells ``ccii_p`` and ``ccii_p_lz`` (``path = 1``) took 2.70 s,
+2.53 s and 1.88 s for ``ccii_op`` and 4.72 s, 5.60 s and 2.71 s for
+``ccii_ac`` at tt, slow_hot and fast_cold, two runs each, under
+``taskset -c 7`` on commit d15f066.
+
+The path bench ``ccii_path`` holds three conveyors and runs 18 times in
+the sign-off: the path cells at two band points and two crossings and the
+plain cells at two band points, at three corners. ``signoff sim
+signoff/qosc.toml ccii_path --schematic -j 1`` took 82.2 s under
+``taskset -c 7`` on the same commit, 4.6 s a run.
+
+The sign-off runs ``ccii_op`` and ``ccii_ac`` 344 times each: four cells,
+three corners at two points, and 40 mismatch samples at tt at two points.
+``signoff run signoff/qosc.toml --only spec`` took 437 s under ``taskset
+-c 6,7`` on the same commit, against 147 s on commit 2ab47ea with two
+cells (130 s on 735cf1a, with ``ccii`` alone).
+
+The output-mirror unit study ``make path-units`` runs outside CI. It took
+5 min 22 s with ``-j 3`` on the same commit: four cell pairs, each with 40
+mismatch samples of both decks at tt and nominal runs at three corners,
+and 40 samples of ``ccii``.
