@@ -6,7 +6,24 @@
 set scratch [file join $root build test_path_units]
 file delete -force $scratch
 file mkdir $scratch
-set study_cases [file join $root tests cases path_units]
+
+# The hand-written study: its netlists under tests/cases/path_units, its
+# run logs (which .gitignore hides as *.log) in one fixture file
+set study_cases [file join $scratch study]
+file copy [file join $root tests cases path_units] $study_cases
+foreach line [split [read_text [file join $root tests cases path_units_study.txt]] \n] {
+    if {$line eq "" || [string index $line 0] eq "*"} {
+        continue
+    }
+    if {![regexp {^(\S+): (.*)$} $line -> folder body]} {
+        error "unparsed study line '$line'"
+    }
+    set text ""
+    foreach figure [split $body \;] {
+        append text [string trim $figure] \n
+    }
+    write_text [file join $study_cases $folder run.log] $text
+}
 set mirror_groups {XQ3_ 2 XD3_ 2 XQ4_ 1 XQ5_ 1}
 set mirror_nets {
     XQ3_ {d3 b c vss npn13G2 Nx=1}
@@ -98,7 +115,8 @@ proc ::test::study_copy {name} {
     variable root
     set copy [file join $root build test_path_units $name]
     file delete -force $copy
-    file copy [file join $root tests cases path_units] $copy
+    variable study_cases
+    file copy $study_cases $copy
     return $copy
 }
 
