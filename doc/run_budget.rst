@@ -101,6 +101,8 @@ The whole runs are given in the following table.
      - 201.7
    * - ``.ci/run`` on a clean clone of aa77582, empty HOME, ``taskset -c 0,1``, with the ``ccii_lz`` rows
      - 237.1
+   * - ``.ci/run`` on a clean clone of faec907, empty HOME, ``taskset -c 0,1``, with the path cells, the path bench and 331 unit tests (``make test`` 566 s of it)
+     - 566.3
 
 No bench of the oscillator exists yet, so the transient budget of the plan
 (about 130 runs of about 30 s each) is not measured. It is the open part of
