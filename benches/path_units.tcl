@@ -20,8 +20,9 @@ set groups {
     XQ5_ 1 {z   x   c   vss npn13G2 Nx=1}
 }
 
+# the message names the script that runs, this one or path_units_table.tcl
 proc fail {message} {
-    puts stderr "path_units: $message"
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
     exit 1
 }
 
@@ -111,6 +112,11 @@ proc widen {source units} {
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
+
+# path_units_table.tcl sources this file for its groups and helpers
+if {[file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
 
 if {[llength $argv] < 2 || [llength $argv] > 3} {
     fail "usage: path_units.tcl N OUTDIR \[CELLS\]"

@@ -14,22 +14,8 @@ set corners   {tt slow_hot fast_cold}
 set keys      {freq ic_fixed lz mirror_units path rx_target}
 set number    {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-# units of a side that each group holds per unit of N
-set groups {XQ3_ 2 XD3_ 2 XQ4_ 1 XQ5_ 1}
-
-proc fail {message} {
-    puts stderr "path_units_table: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} file]} {
-        fail "cannot read $path"
-    }
-    set text [read $file]
-    close $file
-    return $text
-}
+# mirror groups, fail and read_text of the cell writer
+source [file join [file dirname [file normalize [info script]]] path_units.tcl]
 
 # ---------------------------------------------------------------------------
 # Run folders and figures
@@ -132,7 +118,7 @@ proc check_netlists {out units} {
             fail "no netlist $path"
         }
         set text [read_text $path]
-        foreach {prefix count} $groups {
+        foreach {prefix count nets} $groups {
             set held [regexp -all -line -nocase "^${prefix}\[0-9\]+\\s" $text]
             if {$held != $count * $units} {
                 fail "$path holds $held $prefix units, not [expr {$count * $units}] for N = $units"

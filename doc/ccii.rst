@@ -1849,12 +1849,13 @@ and 200 fF), against 1.04 mA for the chosen cell and 0.83 mA for
 1.0 mA for each path conveyor at that point, and it is already within
 0.1 mA to 0.4 mA of the 6 mA row with the levelling buffers. Three path
 conveyors at 1.18 mA to 1.37 mA would take 0.4 mA to 1.0 mA more than
-the chosen cell, so the emitter zero is not taken. Attempt 47 also meets the crossing by 0.10°
-only, which the wiring of the layout will use up. ``ccii_p`` is attempt
-36, which misses 4° at slow_hot by 0.6° at the band points and 0.95° at
-the crossing. Its path lag spans 3.19° to 4.95° over corners, band points
-and crossings, about the span of attempt 42 (1.99° to 3.65°), so the lead
-that G5 must track varies about as much with either. The emitter zero
+the chosen cell, so the emitter zero is not taken. Attempt 47 also meets
+the crossing by 0.10° only, which the wiring of the layout will use up.
+``ccii_p`` is attempt 36, which misses 4° at slow_hot by 0.6° at the band
+points and 0.95° at the crossing. Over corners, band points and crossings
+its path lag runs from 3.19° to 4.95°, a spread of 1.76°, and attempt 42
+runs from 1.99° to 3.65°, a spread of 1.66°. G5 has to follow the spread,
+not the mean, so the two cells ask about the same of it. The emitter zero
 stays the lever at hand if the supply budget allows it once the
 oscillator's own current is measured.
 

@@ -39,6 +39,11 @@ proc ::test::row_limit {row bound} {
     return $value
 }
 
+# a figure inside both bounds of a row
+proc ::test::holds_row {name value row} {
+    expect {$value >= [row_limit $row min] && $value <= [row_limit $row max]} "$name = $value, outside $row"
+}
+
 # a log with the value of each NAME replaced
 proc ::test::edited_log {source target changes} {
     set text [read_text $source]
@@ -142,8 +147,7 @@ case "ccii_ac at 502 ohm and tt holds its rows and lags in their sense" {
     lassign [bench_run ac_plain ccii_ac.sp $plain {rx_target 502}] figures log
     expect {[dict get $figures dead] == 0} "dead conveyor"
     foreach {name row} {alpha ccii_alpha beta ccii_beta} {
-        set value [dict get $figures $name]
-        expect {$value >= [row_limit $row min] && $value <= [row_limit $row max]} "$name = $value"
+        holds_row $name [dict get $figures $name] $row
     }
     set ic [dict get $figures ic_ua]
     expect {$ic > 400 && $ic < 520} "ic_ua = $ic, not near 0.23 V / 502 ohm"
@@ -153,7 +157,7 @@ case "ccii_ac at 502 ohm and tt holds its rows and lags in their sense" {
     }
     expect {[dict get $figures lag_fol_800_deg] > [dict get $figures lag_fol_400_deg]} "follower lag falls with frequency"
     set ratio [dict get [post_figures ac $log] rx_ratio]
-    expect {$ratio >= [row_limit ccii_rx_ratio min] && $ratio <= [row_limit ccii_rx_ratio max]} "rx_ratio = $ratio"
+    holds_row rx_ratio $ratio ccii_rx_ratio
 }
 
 case "ccii_op on ccii_p prints the margins of its four A-sink and two B-source units" {
@@ -175,11 +179,10 @@ case "ccii_ac on ccii_p holds its rows with the unit counts of the path cell" {
         expect {[dict get $figures units_$member] == $units} "units_$member = [dict get $figures units_$member]"
     }
     foreach {name row} {alpha ccii_p_alpha beta ccii_p_beta} {
-        set value [dict get $figures $name]
-        expect {$value >= [row_limit $row min] && $value <= [row_limit $row max]} "$name = $value"
+        holds_row $name [dict get $figures $name] $row
     }
     set ratio [dict get [post_figures ac $log] rx_ratio]
-    expect {$ratio >= [row_limit ccii_p_rx_ratio min] && $ratio <= [row_limit ccii_p_rx_ratio max]} "rx_ratio = $ratio"
+    holds_row rx_ratio $ratio ccii_p_rx_ratio
 }
 
 # ---------------------------------------------------------------------------
