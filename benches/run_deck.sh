@@ -20,14 +20,16 @@ cd "$folder"
 
 # one thread a run
 export OMP_NUM_THREADS=1 PDK=ihp-sg13g2
-ngspice -b "$(basename "$deck")" > run.log 2>&1 || { echo "ngspice failed on $deck" >&2; exit 1; }
+# stderr apart: written unbuffered into the same file, its notes can split
+# a figure line of the buffered stdout
+ngspice -b "$(basename "$deck")" > run.log 2> run.err || { echo "ngspice failed on $deck" >&2; exit 1; }
 # ngspice goes on past a line it cannot read, so such a warning fails the run
 refused='^ *(error|warning)|fatal|ignored|could not find|unknown (subckt|model|parameter)|not found'
 # The kit's rppd (r3_cmc through OSDI) reports V(i,c) above vmax, 9.9e9 V,
 # on the Newton steps of gmin stepping, far from the solution. That one
 # message is let through, and every other warning still fails the run.
 rppd_body='V\(i[12],c\) voltage is greater than specified by vmax'
-complaints=$(grep -iE "$refused" run.log | grep -vE "$rppd_body" || true)
+complaints=$(cat run.log run.err | grep -iE "$refused" | grep -vE "$rppd_body" || true)
 if [ -n "$complaints" ]; then
     echo "ngspice complained about $deck:" >&2
     echo "$complaints" | head -3 >&2
