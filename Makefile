@@ -17,7 +17,10 @@ export PDK_ROOT PDK PYTHON_EXE
 STRUCTURES := $(basename $(notdir $(wildcard $(STRUCTURES_DIR)/*.tcl)))
 CORE       := $(BUILD)/kit/npn13g2_core.gds
 GDS        := $(STRUCTURES:%=$(BUILD)/gds/%.gds)
+LEF        := $(STRUCTURES:%=$(BUILD)/lef/%.lef)
 SPICE      := $(STRUCTURES:%=$(BUILD)/spice/%.spice)
+BLOCKS     := ccii
+BLOCK_GDS  := $(BLOCKS:%=$(BUILD)/gds/%.gds)
 LIBRARY    := $(wildcard lib/*.tcl)
 CHECK_TOOLS := $(wildcard checks/*.tcl checks/*.py)
 STEP       := lib/step.sh
@@ -26,10 +29,10 @@ LOG        := $(BUILD)/log
 .PHONY: all help study test unit checks centroids rings latchup widemetal conveyors signoff budget characterise path-units clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPICE)
+all: $(GDS) $(LEF) $(SPICE) $(BLOCK_GDS)
 
 help:
-	@echo "make               GDS and LVS SPICE of every tiling (build/gds, build/spice)"
+	@echo "make               GDS, LEF and LVS SPICE of every tiling, and each block's GDS and LEF"
 	@echo "make test          unit tests, own layout checks and the sign-off run, as CI runs them"
 	@echo "make unit          unit tests (tests/run.tcl), after the views and studies"
 	@echo "make checks        centroid, guard-ring, LU.b, wide-metal and conveyor-pair checks"
@@ -49,10 +52,18 @@ $(CORE): lib/npn13g2_core.py
 	@$(STEP) npn13G2_core pcell $@ $(LOG)/npn13G2_core.pcell.log -- \
 	    env KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r lib/npn13g2_core.py -rd out=$@
 
-$(BUILD)/gds/%.gds: $(STRUCTURES_DIR)/%.tcl $(LIBRARY) $(CORE)
-	@$(STEP) $* layout $@ $(LOG)/$*.layout.log -- \
-	    env FELQO_DESCRIPTION=$< FELQO_CORE=$(CORE) FELQO_MAG=$(BUILD)/mag/$* FELQO_GDS=$@ \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) lib/layout.tcl
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(STRUCTURES_DIR)/%.tcl $(LIBRARY) $(CORE)
+	@$(STEP) $* layout $(BUILD)/gds/$*.gds $(LOG)/$*.layout.log -- \
+	    env FELQO_DESCRIPTION=$< FELQO_CORE=$(CORE) FELQO_MAG=$(BUILD)/mag/$* FELQO_GDS=$(BUILD)/gds/$*.gds \
+	    FELQO_LEF=$(BUILD)/lef/$*.lef magic -dnull -noconsole -rcfile $(MAGICRC) lib/layout.tcl
+
+# blocks: structures placed and routed by the block's own script in cells/
+$(BUILD)/gds/ccii.gds: cells/ccii.tcl $(STRUCTURES_DIR)/ccii_pbias.tcl $(STRUCTURES_DIR)/ccii_hbt.tcl \
+	    $(STRUCTURES_DIR)/ccii_nbias.tcl $(LIBRARY) $(CORE)
+	@$(STEP) ccii block $@ $(LOG)/ccii.block.log -- \
+	    env FELQO_CORE=$(CORE) FELQO_STRUCTURES=$(STRUCTURES_DIR) FELQO_MAG=$(BUILD)/mag/ccii FELQO_GDS=$@ \
+	    FELQO_LEF=$(BUILD)/lef/ccii.lef FELQO_REPORT=$(BUILD)/blocks/ccii.routes \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) cells/ccii.tcl
 
 $(BUILD)/spice/%.spice: $(STRUCTURES_DIR)/%.tcl $(LIBRARY)
 	@$(STEP) $* netlist $@ $(LOG)/$*.netlist.log -- tclsh lib/netlist_main.tcl $< $@
@@ -79,7 +90,7 @@ LINE_GDS := $(BUILD)/matching/gds/hbt_quad_line.gds
 $(LINE_GDS): $(MATCHING)/hbt_quad_line.tcl $(LIBRARY) $(CORE)
 	@$(STEP) hbt_quad_line layout $@ $(LOG)/hbt_quad_line.layout.log -- \
 	    env FELQO_DESCRIPTION=$< FELQO_CORE=$(CORE) FELQO_MAG=$(BUILD)/matching/mag/hbt_quad_line FELQO_GDS=$@ \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) lib/layout.tcl
+	    FELQO_LEF=$(BUILD)/matching/lef/hbt_quad_line.lef magic -dnull -noconsole -rcfile $(MAGICRC) lib/layout.tcl
 
 $(BUILD)/study/quad_gradient/figures: $(BUILD)/gds/hbt_quad.gds $(LINE_GDS) $(MATCHING)/quad_gradient.sp \
 	    $(MATCHING)/offsets.tcl $(MATCHING)/run.sh benches/run_deck.sh $(CHECK_TOOLS)

@@ -7,7 +7,7 @@ namespace eval ::felqo {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {structure leaf plan netlist draw} {
+foreach part {structure leaf plan netlist draw block} {
     source [file join $::felqo::home $part.tcl]
 }
 foreach kind {hbt mos mim rppd} {

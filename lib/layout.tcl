@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 #
 # magic -dnull -noconsole -rcfile <kit magicrc> lib/layout.tcl
-# with FELQO_DESCRIPTION, FELQO_CORE, FELQO_MAG (folder) and FELQO_GDS set.
+# with FELQO_DESCRIPTION, FELQO_CORE, FELQO_MAG (folder), FELQO_GDS and
+# FELQO_LEF set.
 
 proc felqo_fail {message} {
     puts stderr "felqo: layout: $message"
@@ -13,7 +14,7 @@ proc felqo_fail {message} {
 }
 
 if {[catch {
-    foreach variable {FELQO_DESCRIPTION FELQO_CORE FELQO_MAG FELQO_GDS} {
+    foreach variable {FELQO_DESCRIPTION FELQO_CORE FELQO_MAG FELQO_GDS FELQO_LEF} {
         if {![info exists ::env($variable)]} {
             error "$variable is not set"
         }
@@ -28,7 +29,8 @@ if {[catch {
     set core [file normalize $::env(FELQO_CORE)]
     set gds [file normalize $::env(FELQO_GDS)]
     set mag [file normalize $::env(FELQO_MAG)]
-    file mkdir $mag [file dirname $gds]
+    set lef [file normalize $::env(FELQO_LEF)]
+    file mkdir $mag [file dirname $gds] [file dirname $lef]
 
     # repeatable cut placement in the GDS
     random seed 1
@@ -38,6 +40,7 @@ if {[catch {
     writeall force {*}$cells
     load $name
     gds write $gds
+    lef write $lef
 } message]} {
     felqo_fail "[expr {[info exists name] ? "$name: " : ""}]$message"
 }

@@ -15,6 +15,7 @@ namespace eval ::felqo::leaf::hbt {
         track_pitch   600
         track_first   1200
         slots         4
+        slots_max     5
         jog_width     300
         c_jog_x       0
         b_jog_x       0
@@ -53,6 +54,34 @@ proc ::felqo::leaf::hbt::box {} {
     return [list [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]]
 }
 
+# Top-band slots: four, or one more than the collector and emitter nets
+# of the busiest row, up to the five that the unit height holds; the
+# tiler refuses a row that needs more. The bottom band keeps four.
+proc ::felqo::leaf::hbt::top_slots {structure} {
+    variable geometry
+    set tie [dict get $structure dummies tie]
+    set most 0
+    foreach row [dict get $structure pattern] {
+        set nets [list]
+        foreach entry $row {
+            if {$entry eq "-"} continue
+            foreach terminal {c e} {
+                set net [dict get $structure members $entry $terminal]
+                if {$net ne $tie && $net ni $nets} {
+                    lappend nets $net
+                }
+            }
+        }
+        set most [expr {max($most, [llength $nets])}]
+    }
+    return [expr {min([dict get $geometry slots_max], max([dict get $geometry slots], $most + 1))}]
+}
+
+proc ::felqo::leaf::hbt::slots {structure band} {
+    variable geometry
+    return [expr {$band > 0 ? [top_slots $structure] : [dict get $geometry slots]}]
+}
+
 proc ::felqo::leaf::hbt::cells {structure} {
     variable geometry
     set vias [list [list c [dict get $geometry c_jog_x]] [list e [dict get $geometry e_jog_x]] \
@@ -64,9 +93,9 @@ proc ::felqo::leaf::hbt::cells {structure} {
 proc ::felqo::leaf::hbt::bands {structure} {
     variable geometry
     set band [dict create first [dict get $geometry track_first] pitch [dict get $geometry track_pitch] \
-        width [dict get $geometry track_width] slots [dict get $geometry slots] \
-        via_width [dict get $geometry jog_width]]
-    return [dict create 1 $band -1 $band]
+        width [dict get $geometry track_width] via_width [dict get $geometry jog_width]]
+    return [dict create 1 [dict merge $band [dict create slots [slots $structure 1]]] \
+        -1 [dict merge $band [dict create slots [slots $structure -1]]]]
 }
 
 proc ::felqo::leaf::hbt::terminal_band {terminal} {
@@ -101,22 +130,30 @@ proc ::felqo::leaf::hbt::track_y {band slot} {
 }
 
 # Outer edge of the outermost track of a band.
-proc ::felqo::leaf::hbt::band_edge {band} {
+proc ::felqo::leaf::hbt::band_edge {structure band} {
     variable geometry
-    set last [expr {[dict get $geometry slots] - 1}]
+    set last [expr {[slots $structure $band] - 1}]
     return [expr {[track_y $band $last] + $band * [dict get $geometry track_width] / 2}]
 }
 
 proc ::felqo::leaf::hbt::draw {structure inputs} {
     variable geometry
     set core_gds [dict get $inputs core]
-    gds readonly true
-    gds read $core_gds
+    if {[lsearch -exact [cellname list allcells] [dict get $geometry core_cell]] < 0} {
+        gds readonly true
+        gds read $core_gds
+    }
     if {[lsearch -exact [cellname list allcells] [dict get $geometry core_cell]] < 0} {
         error "$core_gds holds no cell [dict get $geometry core_cell]"
     }
 
-    new_cell hbt_unit
+    # one unit cell for each top-band height, shared by the structures of a block
+    set top [slots $structure 1]
+    set unit [expr {$top == [dict get $geometry slots] ? "hbt_unit" : "hbt_unit_t$top"}]
+    if {[lsearch -exact [cellname list allcells] $unit] >= 0} {
+        return [dict create unit $unit dummy $unit]
+    }
+    new_cell $unit
     place [dict get $geometry core_cell] core 0 0
 
     lassign [box] x1 y1 x2 y2
@@ -125,7 +162,7 @@ proc ::felqo::leaf::hbt::draw {structure inputs} {
 
     # tracks
     foreach band {1 -1} {
-        for {set slot 0} {$slot < [dict get $geometry slots]} {incr slot} {
+        for {set slot 0} {$slot < [slots $structure $band]} {incr slot} {
             set y [track_y $band $slot]
             paint_nm metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         }
@@ -133,30 +170,29 @@ proc ::felqo::leaf::hbt::draw {structure inputs} {
 
     # jogs from the collector, base and emitter to their bands
     set x [dict get $geometry c_jog_x]
-    paint_nm metal1 [expr {$x - $jog}] [dict get $geometry c_pad_top] [expr {$x + $jog}] [band_edge 1]
+    paint_nm metal1 [expr {$x - $jog}] [dict get $geometry c_pad_top] [expr {$x + $jog}] [band_edge $structure 1]
     set x [dict get $geometry b_jog_x]
-    paint_nm metal1 [expr {$x - $jog}] [band_edge -1] [expr {$x + $jog}] [dict get $geometry b_pad_bottom]
+    paint_nm metal1 [expr {$x - $jog}] [band_edge $structure -1] [expr {$x + $jog}] [dict get $geometry b_pad_bottom]
     paint_nm metal1 {*}[dict get $geometry e_strap]
     set x [dict get $geometry e_jog_x]
-    paint_nm metal1 [expr {$x - $jog}] [lindex [dict get $geometry e_strap] 1] [expr {$x + $jog}] [band_edge 1]
+    paint_nm metal1 [expr {$x - $jog}] [lindex [dict get $geometry e_strap] 1] [expr {$x + $jog}] [band_edge $structure 1]
 
     # substrate ring contacted on both sides and strapped to the tie slot of each band
     lassign [dict get $geometry tie_strip] sx1 sy1 sx2 sy2
-    set tie_slot [expr {[dict get $geometry slots] - 1}]
     foreach side {1 -1} {
         set xa [expr {$side * $sx1}]
         set xb [expr {$side * $sx2}]
         set left [expr {min($xa, $xb)}]
         set right [expr {max($xa, $xb)}]
         set inset [dict get $geometry tie_inset]
-        paint_nm metal1 $left [band_edge -1] $right [band_edge 1]
+        paint_nm metal1 $left [band_edge $structure -1] $right [band_edge $structure 1]
         paint_nm psc [expr {$left + $inset}] [expr {$sy1 + $inset}] [expr {$right - $inset}] [expr {$sy2 - $inset}]
         foreach band {1 -1} {
-            set y [track_y $band $tie_slot]
+            set y [track_y $band [expr {[slots $structure $band] - 1}]]
             set x [expr {$side * [dict get $geometry tie_via_x]}]
             paint_nm via1 [expr {$x - $jog}] [expr {$y - $half}] [expr {$x + $jog}] [expr {$y + $half}]
         }
     }
 
-    return [dict create unit hbt_unit dummy hbt_unit]
+    return [dict create unit $unit dummy $unit]
 }

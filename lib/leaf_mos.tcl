@@ -67,14 +67,15 @@ proc ::felqo::leaf::mos::sizes {structure} {
 
     set top_first [expr {$half + [dict get $g top_first]}]
     set bottom_first [expr {$half + [dict get $g bottom_first]}]
-    set top_edge [expr {$top_first + ([dict get $g top_slots] - 1) * [dict get $g track_pitch] \
+    set top_slots [top_slots $structure]
+    set top_edge [expr {$top_first + ($top_slots - 1) * [dict get $g track_pitch] \
         + [dict get $g track_width] / 2}]
     set bottom_slots [bottom_slots $structure]
     set bottom_edge [expr {-($bottom_first + ($bottom_slots - 1) * [dict get $g track_pitch] \
         + [dict get $g track_width] / 2)}]
 
     return [dict create finger $finger length $length strip $strip finger_pitch $finger_pitch half $half \
-        cut_top $cut_top top_first $top_first bottom_first $bottom_first bottom_slots $bottom_slots \
+        cut_top $cut_top top_first $top_first bottom_first $bottom_first top_slots $top_slots bottom_slots $bottom_slots \
         top_edge $top_edge bottom_edge $bottom_edge \
         y1 [expr {$bottom_edge - [dict get $g row_margin]}] y2 [expr {$top_edge + [dict get $g row_margin]}]]
 }
@@ -91,6 +92,23 @@ proc ::felqo::leaf::mos::bottom_slots {structure} {
         }
     }
     return [expr {max([dict get $geometry bottom_slots], min(3, [llength $gates] + 1))}]
+}
+
+# Four top slots, or one more than the drain nets where a row has four;
+# a row grows taller by one track pitch a slot.
+proc ::felqo::leaf::mos::top_slots {structure} {
+    variable geometry
+    set tie [dict get $structure dummies tie]
+    set nets [list]
+    dict for {member spec} [dict get $structure members] {
+        foreach terminal {d s} {
+            set net [dict get $spec $terminal]
+            if {$net ne $tie && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return [expr {max([dict get $geometry top_slots], [llength $nets] + 1)}]
 }
 
 proc ::felqo::leaf::mos::source_net {structure} {
@@ -138,6 +156,11 @@ proc ::felqo::leaf::mos::accept {structure} {
     }
 
     # dummy fingers at the row ends only
+    foreach row [dict get $structure pattern] {
+        if {"-" in $row} {
+            ::felqo::refuse $name pattern "a $device row holds no inner dummy place ('-'), because its units share source columns"
+        }
+    }
     set dummies [dict get $structure dummies]
     if {[dict get $dummies rows] != 0} {
         ::felqo::refuse $name dummies "a $device row takes no dummy rows (rows 0)"
@@ -168,7 +191,7 @@ proc ::felqo::leaf::mos::bands {structure} {
     set band [dict create pitch [dict get $geometry track_pitch] width [dict get $geometry track_width] \
         via_width [dict get $geometry column_width]]
     return [dict create \
-        1  [dict merge $band [dict create first [dict get $s top_first] slots [dict get $geometry top_slots]]] \
+        1  [dict merge $band [dict create first [dict get $s top_first] slots [dict get $s top_slots]]] \
         -1 [dict merge $band [dict create first [dict get $s bottom_first] slots [dict get $s bottom_slots]]]]
 }
 
@@ -265,7 +288,7 @@ proc ::felqo::leaf::mos::draw_tracks {s x1 x2} {
     variable geometry
     set half [expr {[dict get $geometry track_width] / 2}]
     set pitch [dict get $geometry track_pitch]
-    foreach {band first slots} [list 1 [dict get $s top_first] [dict get $geometry top_slots] \
+    foreach {band first slots} [list 1 [dict get $s top_first] [dict get $s top_slots] \
                                     -1 [dict get $s bottom_first] [dict get $s bottom_slots]] {
         for {set slot 0} {$slot < $slots} {incr slot} {
             set y [expr {$band * ($first + $slot * $pitch)}]
@@ -276,12 +299,19 @@ proc ::felqo::leaf::mos::draw_tracks {s x1 x2} {
 
 proc ::felqo::leaf::mos::draw {structure inputs} {
     variable devices
+    variable geometry
     set kind [dict get $devices [dict get $structure device]]
     set s [sizes $structure]
     set cells [cells $structure]
     set pitch [dict get $s finger_pitch]
     set length [expr {[dict get $s length] / 2}]
     set base [format %s_%dx%d [dict get $kind prefix] [expr {2 * [dict get $s finger]}] [dict get $s length]]
+    if {[dict get $s top_slots] != [dict get $geometry top_slots]} {
+        append base _t[dict get $s top_slots]
+    }
+    if {[lsearch -exact [cellname list allcells] ${base}_unit] >= 0} {
+        return [dict create unit ${base}_unit dummy_left ${base}_dummy_left dummy_right ${base}_dummy_right]
+    }
 
     # unit: S G D G S
     set names [dict create unit ${base}_unit dummy_left ${base}_dummy_left dummy_right ${base}_dummy_right]

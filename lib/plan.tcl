@@ -79,7 +79,8 @@ proc ::felqo::plan {structure} {
                     || $pattern_column < 0 || $pattern_column >= [llength [lindex $pattern 0]]} {
                 dict set grid $row $column dummy
             } else {
-                dict set grid $row $column [lindex $pattern $pattern_row $pattern_column]
+                set entry [lindex $pattern $pattern_row $pattern_column]
+                dict set grid $row $column [expr {$entry eq "-" ? "dummy" : $entry}]
             }
         }
     }
@@ -105,7 +106,7 @@ proc ::felqo::plan {structure} {
                 error "leaf of [dict get $structure device]: cell $role does not fit column $column"
             }
             if {$member eq "dummy"} {
-                set instance D[incr dummy_count]
+                set instance DUM[incr dummy_count]
             } else {
                 dict incr count $member
                 set instance ${member}_[dict get $count $member]
@@ -154,13 +155,20 @@ proc ::felqo::plan {structure} {
     set exits [dict get $::felqo::leaf::exits]
     set array_right [lindex $edges end]
     set array_top [expr {$rows * $pitch_y}]
+    # A block that stacks structures gives them one exit order, so that
+    # each net leaves every structure in the same slot; a slot of a net
+    # that the structure lacks stays empty.
     set nets [dict get $structure nets]
+    set order [expr {[dict exists $structure exits] ? [dict get $structure exits] : $nets}]
     set exit_x [dict create]
     set first [expr {$array_right + [dict get $exits gap] + [dict get $exits width] / 2}]
+    set last 0
     foreach net $nets {
-        dict set exit_x $net [expr {$first + [llength [dict keys $exit_x]] * [dict get $exits pitch]}]
+        set slot [lsearch -exact $order $net]
+        dict set exit_x $net [expr {$first + $slot * [dict get $exits pitch]}]
+        set last [expr {max($last, $slot)}]
     }
-    set track_end [expr {$first + ([llength $nets] - 1) * [dict get $exits pitch] \
+    set track_end [expr {$first + $last * [dict get $exits pitch] \
         + [dict get $exits width] / 2 + [dict get $exits tail]}]
 
     # tracks, with their extension to the exits and a via at their own exit
@@ -197,5 +205,5 @@ proc ::felqo::plan {structure} {
         exit_x $exit_x exit_width [dict get $exits width] tracks $tracks \
         ring [dict merge $ring [dict create type [dict get $structure guard type] net [dict get $structure guard net] \
                   inner $inner outer $outer width $width]] \
-        box $box]
+        exit_first $first exit_pitch [dict get $exits pitch] box $box]
 }

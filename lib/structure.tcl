@@ -16,6 +16,9 @@ namespace eval ::felqo {
     }
 
     variable keys {device unit nets members pattern groups dummies guard}
+
+    # keys that a description may leave out
+    variable optional {exits}
 }
 
 proc ::felqo::refuse {name key message} {
@@ -35,6 +38,7 @@ proc ::felqo::is_size {value} {
 proc ::felqo::validate {name body} {
     variable devices
     variable keys
+    variable optional
 
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         refuse $name name "not a cell name"
@@ -43,8 +47,8 @@ proc ::felqo::validate {name body} {
         refuse $name body "not a list of key and value pairs"
     }
     foreach key [dict keys $body] {
-        if {$key ni $keys} {
-            refuse $name $key "unknown key (known: [join $keys {, }])"
+        if {$key ni $keys && $key ni $optional} {
+            refuse $name $key "unknown key (known: [join [concat $keys $optional] {, }])"
         }
     }
     foreach key $keys {
@@ -143,6 +147,9 @@ proc ::felqo::validate {name body} {
             refuse $name pattern "rows differ in length"
         }
         foreach entry $row {
+            if {$entry eq "-"} {
+                continue
+            }
             if {![dict exists $members $entry]} {
                 refuse $name pattern "unknown member '$entry'"
             }
@@ -222,6 +229,24 @@ proc ::felqo::validate {name body} {
     foreach net $nets {
         if {$net ni $used} {
             refuse $name nets "net $net is used by nothing"
+        }
+    }
+
+    # exit order shared with other structures of a block
+    if {[dict exists $body exits]} {
+        set exits [dict get $body exits]
+        foreach net $exits {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+                refuse $name exits "'$net' is not a net name"
+            }
+        }
+        if {[llength [lsort -unique $exits]] != [llength $exits]} {
+            refuse $name exits "a net is listed twice"
+        }
+        foreach net $nets {
+            if {$net ni $exits} {
+                refuse $name exits "net $net has no exit slot"
+            }
         }
     }
 

@@ -25,7 +25,7 @@ proc ::test::build_layout {label description} {
     set gds [file join $scratch gds $name.gds]
     exec $root/lib/step.sh $name layout $gds [file join $scratch log $name.layout.log] -- \
         env FELQO_DESCRIPTION=$description FELQO_CORE=[file join $root build kit npn13g2_core.gds] \
-        FELQO_MAG=[file join $scratch mag $name] FELQO_GDS=$gds \
+        FELQO_MAG=[file join $scratch mag $name] FELQO_GDS=$gds FELQO_LEF=[file join $scratch lef $name.lef] \
         magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
         [file join $root lib layout.tcl] 2>@1
     return $gds

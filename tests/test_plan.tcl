@@ -10,9 +10,16 @@ case "three top-band nets besides the tie fit a row" {
     expect {[lsearch -exact [dict get $plan slot_nets 1 1] vss] == 3} "tie not in the outer slot"
 }
 
-case "four top-band nets besides the tie are refused" {
+case "four top-band nets besides the tie take a fifth slot, with the tie outermost" {
+    set plan [::felqo::plan [load [file join $cases tracks_five.tcl]]]
+    expect {[llength [dict get $plan slot_nets 1 1]] == 5} "top band has [llength [dict get $plan slot_nets 1 1]] slots"
+    expect {[lsearch -exact [dict get $plan slot_nets 1 1] vss] == 4} "tie not in the outer slot"
+    expect {[llength [dict get $plan slot_nets 1 -1]] == 4} "bottom band changed"
+}
+
+case "five top-band nets besides the tie are refused" {
     refused {::felqo::plan [load [file join $cases tracks_over.tcl]]} \
-        {FELQO DESCRIPTION tracks_over pattern} {"structure tracks_over" "key pattern" "needs 4 top tracks"}
+        {FELQO DESCRIPTION tracks_over pattern} {"structure tracks_over" "key pattern" "needs 5 top tracks"}
 }
 
 case "a device without a leaf cell is refused" {
@@ -141,4 +148,12 @@ case "mim_array runs no two member nets on neighbouring tracks" {
             }
         }
     }
+}
+
+case "a MOS row with four drain nets takes a fifth top slot" {
+    set plan [::felqo::plan [load [file join $root structures ccii_nbias.tcl]]]
+    expect {[llength [dict get $plan slot_nets 0 1]] == 5} "top band has [llength [dict get $plan slot_nets 0 1]] slots"
+    expect {[lindex [dict get $plan slot_nets 0 1] end] eq "vss"} "tie not outermost"
+    set plan [::felqo::plan [load [file join $root structures mos_nmirror.tcl]]]
+    expect {[llength [dict get $plan slot_nets 0 1]] == 4} "mos_nmirror grew"
 }

@@ -133,3 +133,36 @@ foreach {structure case key change fragment} {
             [list "structure $structure" "key $key" $fragment]
     }
 }
+
+# ---------------------------------------------------------------------------
+# Exit order and inner dummy places
+# ---------------------------------------------------------------------------
+
+case "an exit order that holds every net, and more, is accepted" {
+    set structure [::felqo::validate valid_pair [dict replace $valid_body exits [concat other [dict get $valid_body nets]]]]
+    expect {[lindex [dict get $structure exits] 0] eq "other"} "exit order not kept"
+}
+
+case "an exit order without a net, with a net twice or with a bad name is refused" {
+    set nets [dict get $valid_body nets]
+    refused {::felqo::validate valid_pair [dict replace $valid_body exits [lrange $nets 1 end]]} \
+        {FELQO DESCRIPTION valid_pair exits} [list "net [lindex $nets 0] has no exit slot"]
+    refused {::felqo::validate valid_pair [dict replace $valid_body exits [concat $nets [lindex $nets 0]]]} \
+        {FELQO DESCRIPTION valid_pair exits} {"a net is listed twice"}
+    refused {::felqo::validate valid_pair [dict replace $valid_body exits [concat $nets 2x]]} \
+        {FELQO DESCRIPTION valid_pair exits} {"'2x' is not a net name"}
+}
+
+case "an inner dummy place is no member and counts for none" {
+    set structure [load [file join $root structures ccii_hbt.tcl]]
+    set plan [::felqo::plan $structure]
+    set dummies [llength [lsearch -all -exact [lmap unit [dict get $plan units] {dict get $unit member}] dummy]]
+    expect {$dummies == 26} "$dummies dummies, expected 22 in the ring and 4 inside"
+}
+
+case "a MOS row refuses an inner dummy place" {
+    set structure [load [file join $root structures ccii_nbias.tcl]]
+    set body [dict remove $structure name]
+    dict set body pattern {{MC MC MA MC MC MR1 MR2 MC MC MA MC MC -}}
+    refused {::felqo::validate ccii_nbias $body} {FELQO DESCRIPTION ccii_nbias pattern} {"holds no inner dummy place"}
+}
