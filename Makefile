@@ -26,7 +26,7 @@ CHECK_TOOLS := $(wildcard checks/*.tcl checks/*.py)
 STEP       := lib/step.sh
 LOG        := $(BUILD)/log
 
-.PHONY: all help study test unit checks centroids rings latchup widemetal conveyors signoff budget characterise path-units clean
+.PHONY: all help study test unit checks centroids rings latchup widemetal conveyors signoff budget characterise path-units parasitics clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(SPICE) $(BLOCK_GDS)
@@ -40,6 +40,7 @@ help:
 	@echo "make signoff       signoff run signoff/qosc.toml"
 	@echo "make characterise  conveyor sweeps and corner runs on the schematic, for doc/ccii.rst"
 	@echo "make path-units    path conveyor with 1 to 4 output mirror units (build/path_units/table.txt)"
+	@echo "make parasitics    extracted capacitance on the conveyor's inner nodes (build/parasitics/ccii.txt)"
 	@echo "make budget        wall time of build, checks, tests and sign-off (build/budget/times.txt)"
 	@echo "make clean         remove build/"
 	@echo "Single checks: make centroids, rings, latchup, widemetal or conveyors."
@@ -210,6 +211,18 @@ path-units:
 	$(call PATH_UNITS_SIM,ccii_ac --corner tt --samples 40 --at path=0 --at lz=0 --at rx_target=502,plain)
 	tclsh benches/path_units_table.tcl $(PATH_UNITS) $(PATH_UNITS)/table.txt
 	@cat $(PATH_UNITS)/table.txt
+
+# ---------------------------------------------------------------------------
+# Extracted capacitance on the conveyor's nodes, for doc/ccii.rst
+# ---------------------------------------------------------------------------
+
+PARASITIC_NODES := a b c x z y pg n2 d1 d3 ibias
+
+parasitics: $(BLOCK_GDS) $(GDS) $(SPICE)
+	@mkdir -p $(BUILD)/parasitics
+	signoff extract signoff/qosc.toml ccii > $(BUILD)/parasitics/ccii.extract.txt
+	tclsh benches/node_caps.tcl $(BUILD)/extracted/ccii.spice ccii $(PARASITIC_NODES) > $(BUILD)/parasitics/ccii.txt
+	@cat $(BUILD)/parasitics/ccii.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -98,6 +98,11 @@ proc ::felqo::leaf::hbt::bands {structure} {
         -1 [dict merge $band [dict create slots [slots $structure -1]]]]
 }
 
+# Tracks come from the tiler, trimmed to each net's reach.
+proc ::felqo::leaf::hbt::trimmed {} {
+    return 1
+}
+
 proc ::felqo::leaf::hbt::terminal_band {terminal} {
     return [dict get {c 1 e 1 b -1} $terminal]
 }
@@ -156,17 +161,8 @@ proc ::felqo::leaf::hbt::draw {structure inputs} {
     new_cell $unit
     place [dict get $geometry core_cell] core 0 0
 
-    lassign [box] x1 y1 x2 y2
     set half [expr {[dict get $geometry track_width] / 2}]
     set jog [expr {[dict get $geometry jog_width] / 2}]
-
-    # tracks
-    foreach band {1 -1} {
-        for {set slot 0} {$slot < [slots $structure $band]} {incr slot} {
-            set y [track_y $band $slot]
-            paint_nm metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-        }
-    }
 
     # jogs from the collector, base and emitter to their bands
     set x [dict get $geometry c_jog_x]

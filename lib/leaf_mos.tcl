@@ -195,6 +195,11 @@ proc ::felqo::leaf::mos::bands {structure} {
         -1 [dict merge $band [dict create first [dict get $s bottom_first] slots [dict get $s bottom_slots]]]]
 }
 
+# Tracks come from the tiler, trimmed to each net's reach.
+proc ::felqo::leaf::mos::trimmed {} {
+    return 1
+}
+
 proc ::felqo::leaf::mos::terminal_band {terminal} {
     return [dict get {d 1 s 1 g -1} $terminal]
 }
@@ -284,19 +289,6 @@ proc ::felqo::leaf::mos::draw_strap {s x1 x2 x} {
         [expr {$cut_top + [dict get $g metal_endcap]}]
 }
 
-proc ::felqo::leaf::mos::draw_tracks {s x1 x2} {
-    variable geometry
-    set half [expr {[dict get $geometry track_width] / 2}]
-    set pitch [dict get $geometry track_pitch]
-    foreach {band first slots} [list 1 [dict get $s top_first] [dict get $s top_slots] \
-                                    -1 [dict get $s bottom_first] [dict get $s bottom_slots]] {
-        for {set slot 0} {$slot < $slots} {incr slot} {
-            set y [expr {$band * ($first + $slot * $pitch)}]
-            paint_nm metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-        }
-    }
-}
-
 proc ::felqo::leaf::mos::draw {structure inputs} {
     variable devices
     variable geometry
@@ -324,7 +316,6 @@ proc ::felqo::leaf::mos::draw {structure inputs} {
         draw_column $kind $s $x
     }
     draw_strap $s [expr {-$gate - $length}] [expr {$gate + $length}] 0
-    draw_tracks $s $x1 $x2
 
     # dummy fingers: tie column outside, source column inside
     foreach role {dummy_left dummy_right} {
@@ -334,7 +325,6 @@ proc ::felqo::leaf::mos::draw {structure inputs} {
         draw_column $kind $s $x1
         draw_column $kind $s $x2
         draw_strap $s -$length $length 0
-        draw_tracks $s $x1 $x2
-    }
+        }
     return $names
 }

@@ -171,7 +171,20 @@ proc ::felqo::plan {structure} {
     set track_end [expr {$first + $last * [dict get $exits pitch] \
         + [dict get $exits width] / 2 + [dict get $exits tail]}]
 
-    # tracks, with their extension to the exits and a via at their own exit
+    # Tracks, with a via at their own exit. A leaf that draws no tracks of
+    # its own gets each signal track only from its first via to its exit,
+    # which keeps Metal2 off the rest of the row and its capacitance off
+    # the net; tie tracks run the whole row, past every dummy and strap.
+    set trimmed [expr {[namespace which -command ${leaf}::trimmed] ne "" && [${leaf}::trimmed]}]
+    set reach [dict create]
+    foreach via $vias {
+        set key [list [dict get $via y] [dict get $via net]]
+        set left [expr {[dict get $via x] - [dict get $via width] / 2}]
+        if {![dict exists $reach $key] || $left < [dict get $reach $key]} {
+            dict set reach $key $left
+        }
+    }
+    set tie [dict get $structure dummies tie]
     set tracks [list]
     for {set row 0} {$row < $rows} {incr row} {
         set y0 [expr {$row * $pitch_y - $by1}]
@@ -179,8 +192,17 @@ proc ::felqo::plan {structure} {
             set slot 0
             foreach net [dict get $slot_nets $row $band] {
                 set y [expr {$y0 + [track_y $bands $band $slot]}]
+                set x1 $array_right
+                set x2 $track_end
+                if {$trimmed} {
+                    set x1 [lindex $edges 0]
+                    if {$net ne $tie && [dict exists $reach [list $y $net]]} {
+                        set x1 [dict get $reach [list $y $net]]
+                    }
+                    set x2 [expr {[dict get $exit_x $net] + [dict get $exits width] / 2 + [dict get $exits tail]}]
+                }
                 lappend tracks [dict create net $net row $row band $band slot $slot y $y \
-                    width [dict get $bands $band width] x1 $array_right x2 $track_end]
+                    width [dict get $bands $band width] x1 $x1 x2 $x2]
                 incr slot
             }
         }
