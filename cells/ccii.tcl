@@ -13,7 +13,7 @@
 set block ccii
 set description {
     structures  {ccii_pbias ccii_hbt ccii_nbias}
-    exits       {x b a c z y pg n2 d1 d3 vdd vss ibias}
+    exits       {x - b - a - c - z y pg n2 d1 d3 vdd vss ibias}
     gap         2600
     routes      {vss vdd x z a b c pg n2}
     ports       {vdd vss y x z ibias}

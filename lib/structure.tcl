@@ -235,12 +235,14 @@ proc ::felqo::validate {name body} {
     # exit order shared with other structures of a block
     if {[dict exists $body exits]} {
         set exits [dict get $body exits]
+        # '-' is an empty slot, which spaces two exits apart
         foreach net $exits {
-            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+            if {$net ne "-" && ![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
                 refuse $name exits "'$net' is not a net name"
             }
         }
-        if {[llength [lsort -unique $exits]] != [llength $exits]} {
+        set named [lsearch -all -inline -not -exact $exits -]
+        if {[llength [lsort -unique $named]] != [llength $named]} {
             refuse $name exits "a net is listed twice"
         }
         foreach net $nets {

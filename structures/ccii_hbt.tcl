@@ -31,5 +31,5 @@ structure ccii_hbt {
     groups   {{Q1 Q2} {Q3} {Q4} {Q5} {D3}}
     dummies  {rows 1 columns 1 tie vss}
     guard    {type ptap net vss}
-    exits    {x b a c z y pg n2 d1 d3 vdd vss ibias}
+    exits    {x - b - a - c - z y pg n2 d1 d3 vdd vss ibias}
 }

@@ -17,5 +17,5 @@ structure ccii_nbias {
     groups   {{MR1 MR2} {MA} {MC}}
     dummies  {rows 0 columns 1 tie vss}
     guard    {type ptap net vss}
-    exits    {x b a c z y pg n2 d1 d3 vdd vss ibias}
+    exits    {x - b - a - c - z y pg n2 d1 d3 vdd vss ibias}
 }

@@ -17,5 +17,5 @@ structure ccii_pbias {
     groups   {{MP MB} {MX} {MZ}}
     dummies  {rows 0 columns 1 tie vdd}
     guard    {type ntap net vdd}
-    exits    {x b a c z y pg n2 d1 d3 vdd vss ibias}
+    exits    {x - b - a - c - z y pg n2 d1 d3 vdd vss ibias}
 }

@@ -157,3 +157,10 @@ case "a MOS row with four drain nets takes a fifth top slot" {
     set plan [::felqo::plan [load [file join $root structures mos_nmirror.tcl]]]
     expect {[llength [dict get $plan slot_nets 0 1]] == 4} "mos_nmirror grew"
 }
+
+case "an empty exit slot spaces the next exit one pitch further" {
+    set structure [load [file join $root structures ccii_hbt.tcl]]
+    set plan [::felqo::plan $structure]
+    set step [expr {[dict get $plan exit_x b] - [dict get $plan exit_x x]}]
+    expect {$step == 2 * [dict get $plan exit_pitch]} "x to b is $step nm"
+}

@@ -166,3 +166,9 @@ case "a MOS row refuses an inner dummy place" {
     dict set body pattern {{MC MC MA MC MC MR1 MR2 MC MC MA MC MC -}}
     refused {::felqo::validate ccii_nbias $body} {FELQO DESCRIPTION ccii_nbias pattern} {"holds no inner dummy place"}
 }
+
+case "empty exit slots may repeat, named ones may not" {
+    set nets [dict get $valid_body nets]
+    set structure [::felqo::validate valid_pair [dict replace $valid_body exits [concat - [lindex $nets 0] - [lrange $nets 1 end] -]]]
+    expect {[llength [dict get $structure exits]] == [llength $nets] + 3} "exit order not kept"
+}
