@@ -10,6 +10,9 @@
 * cells ccii_p and ccii_p_lz; the rest is the same. mirror_units gives the
 * Q4 and Q5 units of a path cell (Q3 holds twice as many), for the unit
 * study, whose cells hold one to four.
+* Device figures are read on replica units in the bench, because the
+* extracted cell renumbers its devices and an @-probe into xdut would void
+* the run on a layout. A member's figure is its unit's times its unit count.
 * ---------------------------------------------------------------------------
 
 .param rx_target=502 vcm=1.5 ic_fixed=0 lz=0 path=0 mirror_units=1
@@ -38,6 +41,75 @@ xdut  vdd 0 y x z ibias ccii_lz
 .else
 xdut  vdd 0 y x z ibias ccii
 .endif
+.endif
+
+* Replicas: one unit of each member at the unit size of its cell.
+* VCVS copy the DUT's nets onto their terminals, so that no DUT node is
+* loaded and vdd carries none of their current. The copies are scaled by
+* v(replicas), held at 0 V, so that the replicas idle through every
+* analysis but the sweep of v(replicas) from 0 to 1 V that gives the device
+* figures. Replica HBTs on forced terminals fail some operating points
+* from scratch at slow_hot, while the sweep reaches them from the DUT's own.
+vreplicas   replicas   0 0
+ecopy_vdd   copy_vdd   0 vol='v(vdd) * v(replicas)'
+ecopy_y     copy_y     0 vol='v(y) * v(replicas)'
+ecopy_z     copy_z     0 vol='v(z) * v(replicas)'
+ecopy_x     copy_x     0 vol='v(x) * v(replicas)'
+ecopy_a     copy_a     0 vol='v(xdut.a) * v(replicas)'
+ecopy_b     copy_b     0 vol='v(xdut.b) * v(replicas)'
+ecopy_c     copy_c     0 vol='v(xdut.c) * v(replicas)'
+ecopy_d1    copy_d1    0 vol='v(xdut.d1) * v(replicas)'
+ecopy_d3    copy_d3    0 vol='v(xdut.d3) * v(replicas)'
+ecopy_n2    copy_n2    0 vol='v(xdut.n2) * v(replicas)'
+
+* loop units, substrate on vss as in the cell
+xrep_q1     copy_d1    copy_y     copy_a 0 npn13G2 Nx=1
+xrep_q2     copy_b     copy_b     copy_a 0 npn13G2 Nx=1
+xrep_q3     copy_d3    copy_b     copy_c 0 npn13G2 Nx=1
+xrep_q4     copy_x     copy_x     copy_c 0 npn13G2 Nx=1
+xrep_q5     copy_z     copy_x     copy_c 0 npn13G2 Nx=1
+
+* member gates: filtered lines in the path cells, ibias and pg otherwise
+.if (path == 1)
+ecopy_ga    copy_ga    0 vol='v(xdut.ga) * v(replicas)'
+ecopy_gc    copy_gc    0 vol='v(xdut.gc) * v(replicas)'
+ecopy_gr    copy_gr    0 vol='v(xdut.gr) * v(replicas)'
+ecopy_gb    copy_gb    0 vol='v(xdut.gb) * v(replicas)'
+ecopy_gx    copy_gx    0 vol='v(xdut.gx) * v(replicas)'
+ecopy_gz    copy_gz    0 vol='v(xdut.gz) * v(replicas)'
+xrep_ma     copy_a     copy_ga    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
+xrep_mc     copy_c     copy_gc    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
+xrep_mr2    copy_n2    copy_gr    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
+.else
+ecopy_ga    copy_ga    0 vol='v(ibias) * v(replicas)'
+ecopy_gc    copy_gc    0 vol='v(ibias) * v(replicas)'
+ecopy_gr    copy_gr    0 vol='v(ibias) * v(replicas)'
+ecopy_gb    copy_gb    0 vol='v(xdut.pg) * v(replicas)'
+ecopy_gx    copy_gx    0 vol='v(xdut.pg) * v(replicas)'
+ecopy_gz    copy_gz    0 vol='v(xdut.pg) * v(replicas)'
+xrep_ma     copy_a     copy_ga    0 0 sg13_hv_nmos w=8u l=1u ng=2
+xrep_mc     copy_c     copy_gc    0 0 sg13_hv_nmos w=8u l=1u ng=2
+xrep_mr2    copy_n2    copy_gr    0 0 sg13_hv_nmos w=8u l=1u ng=2
+.endif
+xrep_mb     copy_b     copy_gb    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mx     copy_x     copy_gx    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+
+* Z source: both units of each long-Z string, or one short unit
+.if (lz == 1)
+ecopy_zs1   copy_zs1   0 vol='v(xdut.zs1) * v(replicas)'
+ecopy_zs2   copy_zs2   0 vol='v(xdut.zs2) * v(replicas)'
+ecopy_zs3   copy_zs3   0 vol='v(xdut.zs3) * v(replicas)'
+ecopy_zs4   copy_zs4   0 vol='v(xdut.zs4) * v(replicas)'
+xrep_mzt_1  copy_zs1   copy_gz    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzb_1  copy_z     copy_gz    copy_zs1 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzt_2  copy_zs2   copy_gz    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzb_2  copy_z     copy_gz    copy_zs2 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzt_3  copy_zs3   copy_gz    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzb_3  copy_z     copy_gz    copy_zs3 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzt_4  copy_zs4   copy_gz    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzb_4  copy_z     copy_gz    copy_zs4 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+.else
+xrep_mz     copy_z     copy_gz    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
 .endif
 
 .csparam rxt = {rx_target}
@@ -70,6 +142,21 @@ let low = 0
 let level = 0
 let lag = 0
 let dead = 0
+
+* unit counts of the members; path cells have Q3 of 2 * mirror_units, Q4
+* and Q5 of mirror_units, an A sink of four units and a B source of two
+let units_q3 = 4
+let units_q4 = 2
+let units_q5 = 2
+let units_ma = 2
+let units_mb = 1
+if pathc > 0
+  let units_q3 = 2 * munits
+  let units_q4 = munits
+  let units_q5 = munits
+  let units_ma = 4
+  let units_mb = 2
+end
 
 * a fixed Ic takes one pass and no search
 if icfix > 0
@@ -136,89 +223,53 @@ else
     let dead = 1
   end
 
-* expression inputs at the found bias, X open
+* expression inputs at the found bias, X open, on the replicas at the
+* last point of the sweep
   alter ix = 0
-  op
-  echo "op_ic1 = $&@q.xdut.xq1.qnpn13g2[ic]"
-  echo "op_ic2 = $&@q.xdut.xq2.qnpn13g2[ic]"
-  echo "op_beta = $&@q.xdut.xq3_1.qnpn13g2[beta]"
-  if pathc > 0
-* path cells: Q3 of 2 * mirror_units, Q4 and Q5 of mirror_units, A sink
-* of four units, B source of two
-    let level = @q.xdut.xq3_1.qnpn13g2[ic] + @q.xdut.xq3_2.qnpn13g2[ic]
-    let low = @q.xdut.xq4_1.qnpn13g2[ic]
-    let gain = @q.xdut.xq5_1.qnpn13g2[ic]
-    if munits > 1
-      let level = level + @q.xdut.xq3_3.qnpn13g2[ic] + @q.xdut.xq3_4.qnpn13g2[ic]
-      let low = low + @q.xdut.xq4_2.qnpn13g2[ic]
-      let gain = gain + @q.xdut.xq5_2.qnpn13g2[ic]
-    end
-    if munits > 2
-      let level = level + @q.xdut.xq3_5.qnpn13g2[ic] + @q.xdut.xq3_6.qnpn13g2[ic]
-      let low = low + @q.xdut.xq4_3.qnpn13g2[ic]
-      let gain = gain + @q.xdut.xq5_3.qnpn13g2[ic]
-    end
-    if munits > 3
-      let level = level + @q.xdut.xq3_7.qnpn13g2[ic] + @q.xdut.xq3_8.qnpn13g2[ic]
-      let low = low + @q.xdut.xq4_4.qnpn13g2[ic]
-      let gain = gain + @q.xdut.xq5_4.qnpn13g2[ic]
-    end
-    echo "op_ic3 = $&level"
-    echo "op_ic4 = $&low"
-    echo "op_ic5 = $&gain"
-    let low = 2 * munits
-    echo "units_q1 = 1"
-    echo "units_q2 = 1"
-    echo "units_q3 = $&low"
-    echo "units_q4 = $&munits"
-    echo "units_q5 = $&munits"
-    let low = @n.xdut.xma_1.nsg13_hv_nmos[gds] + @n.xdut.xma_2.nsg13_hv_nmos[gds] + @n.xdut.xma_3.nsg13_hv_nmos[gds] + @n.xdut.xma_4.nsg13_hv_nmos[gds]
-    echo "op_ga = $&low"
-    let low = @n.xdut.xmb_1.nsg13_hv_pmos[gds] + @n.xdut.xmb_2.nsg13_hv_pmos[gds]
-    echo "op_gb = $&low"
-    let gain = 0
-  else
-    let low = @q.xdut.xq3_1.qnpn13g2[ic] + @q.xdut.xq3_2.qnpn13g2[ic] + @q.xdut.xq3_3.qnpn13g2[ic] + @q.xdut.xq3_4.qnpn13g2[ic]
-    echo "op_ic3 = $&low"
-    let low = @q.xdut.xq4_1.qnpn13g2[ic] + @q.xdut.xq4_2.qnpn13g2[ic]
-    echo "op_ic4 = $&low"
-    let low = @q.xdut.xq5_1.qnpn13g2[ic] + @q.xdut.xq5_2.qnpn13g2[ic]
-    echo "op_ic5 = $&low"
-    echo "units_q1 = 1"
-    echo "units_q2 = 1"
-    echo "units_q3 = 4"
-    echo "units_q4 = 2"
-    echo "units_q5 = 2"
-    let low = @n.xdut.xma_1.nsg13_hv_nmos[gds] + @n.xdut.xma_2.nsg13_hv_nmos[gds]
-    echo "op_ga = $&low"
-    echo "op_gb = $&@n.xdut.xmb.nsg13_hv_pmos[gds]"
-  end
-  let low = @n.xdut.xmc_1.nsg13_hv_nmos[gds] + @n.xdut.xmc_2.nsg13_hv_nmos[gds] + @n.xdut.xmc_3.nsg13_hv_nmos[gds] + @n.xdut.xmc_4.nsg13_hv_nmos[gds]
-  let low = low + @n.xdut.xmc_5.nsg13_hv_nmos[gds] + @n.xdut.xmc_6.nsg13_hv_nmos[gds] + @n.xdut.xmc_7.nsg13_hv_nmos[gds] + @n.xdut.xmc_8.nsg13_hv_nmos[gds]
+  dc vreplicas 0 1 0.25
+  echo "op_ic1 = $&@q.xrep_q1.qnpn13g2[ic]"
+  echo "op_ic2 = $&@q.xrep_q2.qnpn13g2[ic]"
+  let low = units_q3 * @q.xrep_q3.qnpn13g2[ic]
+  echo "op_ic3 = $&low"
+  let low = units_q4 * @q.xrep_q4.qnpn13g2[ic]
+  echo "op_ic4 = $&low"
+  let low = units_q5 * @q.xrep_q5.qnpn13g2[ic]
+  echo "op_ic5 = $&low"
+  echo "op_beta = $&@q.xrep_q3.qnpn13g2[beta]"
+  let low = units_ma * @n.xrep_ma.nsg13_hv_nmos[gds]
+  echo "op_ga = $&low"
+  let low = units_mb * @n.xrep_mb.nsg13_hv_pmos[gds]
+  echo "op_gb = $&low"
+  let low = 8 * @n.xrep_mc.nsg13_hv_nmos[gds]
   echo "op_gc = $&low"
-  let low = @n.xdut.xmx_1.nsg13_hv_pmos[gds] + @n.xdut.xmx_2.nsg13_hv_pmos[gds]
+  let low = 2 * @n.xrep_mx.nsg13_hv_pmos[gds]
   echo "op_gx = $&low"
 * Z source conductance; a string of ccii_lz is a drain-side unit over a
 * vdd-side unit: 1 / (rd + rs + (gm + gmb) rd rs) a string
   if lzc > 0
     let low = 0
-    let rd = 1 / @n.xdut.xmzb_1.nsg13_hv_pmos[gds]
-    let rs = 1 / @n.xdut.xmzt_1.nsg13_hv_pmos[gds]
-    let low = low + 1 / (rd + rs + (@n.xdut.xmzb_1.nsg13_hv_pmos[gm] + @n.xdut.xmzb_1.nsg13_hv_pmos[gmb]) * rd * rs)
-    let rd = 1 / @n.xdut.xmzb_2.nsg13_hv_pmos[gds]
-    let rs = 1 / @n.xdut.xmzt_2.nsg13_hv_pmos[gds]
-    let low = low + 1 / (rd + rs + (@n.xdut.xmzb_2.nsg13_hv_pmos[gm] + @n.xdut.xmzb_2.nsg13_hv_pmos[gmb]) * rd * rs)
-    let rd = 1 / @n.xdut.xmzb_3.nsg13_hv_pmos[gds]
-    let rs = 1 / @n.xdut.xmzt_3.nsg13_hv_pmos[gds]
-    let low = low + 1 / (rd + rs + (@n.xdut.xmzb_3.nsg13_hv_pmos[gm] + @n.xdut.xmzb_3.nsg13_hv_pmos[gmb]) * rd * rs)
-    let rd = 1 / @n.xdut.xmzb_4.nsg13_hv_pmos[gds]
-    let rs = 1 / @n.xdut.xmzt_4.nsg13_hv_pmos[gds]
-    let low = low + 1 / (rd + rs + (@n.xdut.xmzb_4.nsg13_hv_pmos[gm] + @n.xdut.xmzb_4.nsg13_hv_pmos[gmb]) * rd * rs)
+    let rd = 1 / @n.xrep_mzb_1.nsg13_hv_pmos[gds]
+    let rs = 1 / @n.xrep_mzt_1.nsg13_hv_pmos[gds]
+    let low = low + 1 / (rd + rs + (@n.xrep_mzb_1.nsg13_hv_pmos[gm] + @n.xrep_mzb_1.nsg13_hv_pmos[gmb]) * rd * rs)
+    let rd = 1 / @n.xrep_mzb_2.nsg13_hv_pmos[gds]
+    let rs = 1 / @n.xrep_mzt_2.nsg13_hv_pmos[gds]
+    let low = low + 1 / (rd + rs + (@n.xrep_mzb_2.nsg13_hv_pmos[gm] + @n.xrep_mzb_2.nsg13_hv_pmos[gmb]) * rd * rs)
+    let rd = 1 / @n.xrep_mzb_3.nsg13_hv_pmos[gds]
+    let rs = 1 / @n.xrep_mzt_3.nsg13_hv_pmos[gds]
+    let low = low + 1 / (rd + rs + (@n.xrep_mzb_3.nsg13_hv_pmos[gm] + @n.xrep_mzb_3.nsg13_hv_pmos[gmb]) * rd * rs)
+    let rd = 1 / @n.xrep_mzb_4.nsg13_hv_pmos[gds]
+    let rs = 1 / @n.xrep_mzt_4.nsg13_hv_pmos[gds]
+    let low = low + 1 / (rd + rs + (@n.xrep_mzb_4.nsg13_hv_pmos[gm] + @n.xrep_mzb_4.nsg13_hv_pmos[gmb]) * rd * rs)
   else
-    let low = @n.xdut.xmz_1.nsg13_hv_pmos[gds] + @n.xdut.xmz_2.nsg13_hv_pmos[gds]
+    let low = 2 * @n.xrep_mz.nsg13_hv_pmos[gds]
   end
   echo "op_gz = $&low"
-  echo "op_gr = $&@n.xdut.xmr2.nsg13_hv_nmos[gds]"
+  echo "op_gr = $&@n.xrep_mr2.nsg13_hv_nmos[gds]"
+  echo "units_q1 = 1"
+  echo "units_q2 = 1"
+  echo "units_q3 = $&units_q3"
+  echo "units_q4 = $&units_q4"
+  echo "units_q5 = $&units_q5"
 
 * beta and Ry: Y moved 10 mV each way, X open
   let level = vcmv - 0.01

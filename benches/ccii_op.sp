@@ -6,6 +6,9 @@
 * largest VCE and the smallest margin from the figures of each device.
 * lz=1 puts the long-Z cell ccii_lz in place of ccii, and path=1 the path
 * cells ccii_p and ccii_p_lz; the rest is the same.
+* Device figures are read on replica units in the bench, because the
+* extracted cell renumbers its devices and an @-probe into xdut would void
+* the run on a layout.
 * ---------------------------------------------------------------------------
 
 .param rx_target=502 vcm=1.5 ic_fixed=0 lz=0 path=0
@@ -33,6 +36,66 @@ xdut  vdd 0 y x z ibias ccii_lz
 .else
 xdut  vdd 0 y x z ibias ccii
 .endif
+.endif
+
+* Replicas: one unit of each bias member at the unit size of its cell.
+* VCVS copy the DUT's nets onto their terminals, so that no DUT node is
+* loaded and vdd carries none of their current. The copies are scaled by
+* v(replicas), held at 0 V, so that the replicas idle through every
+* analysis but the sweep of v(replicas) from 0 to 1 V that gives the device
+* figures. Replica HBTs on forced terminals fail some operating points
+* from scratch at slow_hot, while the sweep reaches them from the DUT's own.
+vreplicas   replicas   0 0
+ecopy_vdd   copy_vdd   0 vol='v(vdd) * v(replicas)'
+ecopy_ibias copy_ibias 0 vol='v(ibias) * v(replicas)'
+ecopy_z     copy_z     0 vol='v(z) * v(replicas)'
+ecopy_x     copy_x     0 vol='v(x) * v(replicas)'
+ecopy_a     copy_a     0 vol='v(xdut.a) * v(replicas)'
+ecopy_b     copy_b     0 vol='v(xdut.b) * v(replicas)'
+ecopy_c     copy_c     0 vol='v(xdut.c) * v(replicas)'
+ecopy_n2    copy_n2    0 vol='v(xdut.n2) * v(replicas)'
+ecopy_pg    copy_pg    0 vol='v(xdut.pg) * v(replicas)'
+
+* member gates: filtered lines in the path cells, ibias and pg otherwise
+.if (path == 1)
+ecopy_ga    copy_ga    0 vol='v(xdut.ga) * v(replicas)'
+ecopy_gc    copy_gc    0 vol='v(xdut.gc) * v(replicas)'
+ecopy_gr    copy_gr    0 vol='v(xdut.gr) * v(replicas)'
+ecopy_gb    copy_gb    0 vol='v(xdut.gb) * v(replicas)'
+ecopy_gx    copy_gx    0 vol='v(xdut.gx) * v(replicas)'
+ecopy_gz    copy_gz    0 vol='v(xdut.gz) * v(replicas)'
+xrep_mr1    copy_ibias copy_ibias 0 0 sg13_hv_nmos w=2u l=0.5u ng=2
+xrep_ma     copy_a     copy_ga    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
+xrep_mc     copy_c     copy_gc    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
+xrep_mr2    copy_n2    copy_gr    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
+.else
+ecopy_ga    copy_ga    0 vol='v(ibias) * v(replicas)'
+ecopy_gc    copy_gc    0 vol='v(ibias) * v(replicas)'
+ecopy_gr    copy_gr    0 vol='v(ibias) * v(replicas)'
+ecopy_gb    copy_gb    0 vol='v(xdut.pg) * v(replicas)'
+ecopy_gx    copy_gx    0 vol='v(xdut.pg) * v(replicas)'
+ecopy_gz    copy_gz    0 vol='v(xdut.pg) * v(replicas)'
+xrep_mr1    copy_ibias copy_ibias 0 0 sg13_hv_nmos w=8u l=1u ng=2
+xrep_ma     copy_a     copy_ga    0 0 sg13_hv_nmos w=8u l=1u ng=2
+xrep_mc     copy_c     copy_gc    0 0 sg13_hv_nmos w=8u l=1u ng=2
+xrep_mr2    copy_n2    copy_gr    0 0 sg13_hv_nmos w=8u l=1u ng=2
+.endif
+xrep_mp     copy_pg    copy_pg    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mb     copy_b     copy_gb    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mx     copy_x     copy_gx    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+
+* Z source: the drain-side unit of each long-Z string, or one short unit
+.if (lz == 1)
+ecopy_zs1   copy_zs1   0 vol='v(xdut.zs1) * v(replicas)'
+ecopy_zs2   copy_zs2   0 vol='v(xdut.zs2) * v(replicas)'
+ecopy_zs3   copy_zs3   0 vol='v(xdut.zs3) * v(replicas)'
+ecopy_zs4   copy_zs4   0 vol='v(xdut.zs4) * v(replicas)'
+xrep_mzb_1  copy_z     copy_gz    copy_zs1 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzb_2  copy_z     copy_gz    copy_zs2 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzb_3  copy_z     copy_gz    copy_zs3 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+xrep_mzb_4  copy_z     copy_gz    copy_zs4 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
+.else
+xrep_mz     copy_z     copy_gz    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
 .endif
 
 .csparam rxt = {rx_target}
@@ -133,23 +196,20 @@ if dead eq 1
   echo "vbc_q5 = 0"
   echo "vbc_qr = 0"
   echo "margin_mr1 = -1"
-  echo "margin_ma_1 = -1"
-  echo "margin_ma_2 = -1"
-  echo "margin_mc_1 = -1"
-  echo "margin_mc_2 = -1"
-  echo "margin_mc_3 = -1"
-  echo "margin_mc_4 = -1"
-  echo "margin_mc_5 = -1"
-  echo "margin_mc_6 = -1"
-  echo "margin_mc_7 = -1"
-  echo "margin_mc_8 = -1"
+  echo "margin_ma = -1"
+  echo "margin_mc = -1"
   echo "margin_mr2 = -1"
   echo "margin_mp = -1"
   echo "margin_mb = -1"
-  echo "margin_mx_1 = -1"
-  echo "margin_mx_2 = -1"
-  echo "margin_mz_1 = -1"
-  echo "margin_mz_2 = -1"
+  echo "margin_mx = -1"
+  if lzc > 0
+    echo "margin_mz_1 = -1"
+    echo "margin_mz_2 = -1"
+    echo "margin_mz_3 = -1"
+    echo "margin_mz_4 = -1"
+  else
+    echo "margin_mz = -1"
+  end
 else
 * collector-emitter and base-collector bias of every HBT member
   let level = v(xdut.d1) - v(xdut.a)
@@ -177,67 +237,36 @@ else
   let level = v(xdut.b) - v(xdut.pg)
   echo "vbc_qr = $&level"
 
-* Vds - Vdsat of every bias device
-  let level = @n.xdut.xmr1.nsg13_hv_nmos[vds] - @n.xdut.xmr1.nsg13_hv_nmos[vdss]
+* Vds - Vdsat of every bias member, on its replica at the last point
+  dc vreplicas 0 1 0.25
+  let level = @n.xrep_mr1.nsg13_hv_nmos[vds] - @n.xrep_mr1.nsg13_hv_nmos[vdss]
   echo "margin_mr1 = $&level"
-  let level = @n.xdut.xma_1.nsg13_hv_nmos[vds] - @n.xdut.xma_1.nsg13_hv_nmos[vdss]
-  echo "margin_ma_1 = $&level"
-  let level = @n.xdut.xma_2.nsg13_hv_nmos[vds] - @n.xdut.xma_2.nsg13_hv_nmos[vdss]
-  echo "margin_ma_2 = $&level"
-  let level = @n.xdut.xmc_1.nsg13_hv_nmos[vds] - @n.xdut.xmc_1.nsg13_hv_nmos[vdss]
-  echo "margin_mc_1 = $&level"
-  let level = @n.xdut.xmc_2.nsg13_hv_nmos[vds] - @n.xdut.xmc_2.nsg13_hv_nmos[vdss]
-  echo "margin_mc_2 = $&level"
-  let level = @n.xdut.xmc_3.nsg13_hv_nmos[vds] - @n.xdut.xmc_3.nsg13_hv_nmos[vdss]
-  echo "margin_mc_3 = $&level"
-  let level = @n.xdut.xmc_4.nsg13_hv_nmos[vds] - @n.xdut.xmc_4.nsg13_hv_nmos[vdss]
-  echo "margin_mc_4 = $&level"
-  let level = @n.xdut.xmc_5.nsg13_hv_nmos[vds] - @n.xdut.xmc_5.nsg13_hv_nmos[vdss]
-  echo "margin_mc_5 = $&level"
-  let level = @n.xdut.xmc_6.nsg13_hv_nmos[vds] - @n.xdut.xmc_6.nsg13_hv_nmos[vdss]
-  echo "margin_mc_6 = $&level"
-  let level = @n.xdut.xmc_7.nsg13_hv_nmos[vds] - @n.xdut.xmc_7.nsg13_hv_nmos[vdss]
-  echo "margin_mc_7 = $&level"
-  let level = @n.xdut.xmc_8.nsg13_hv_nmos[vds] - @n.xdut.xmc_8.nsg13_hv_nmos[vdss]
-  echo "margin_mc_8 = $&level"
-  let level = @n.xdut.xmr2.nsg13_hv_nmos[vds] - @n.xdut.xmr2.nsg13_hv_nmos[vdss]
+  let level = @n.xrep_ma.nsg13_hv_nmos[vds] - @n.xrep_ma.nsg13_hv_nmos[vdss]
+  echo "margin_ma = $&level"
+  let level = @n.xrep_mc.nsg13_hv_nmos[vds] - @n.xrep_mc.nsg13_hv_nmos[vdss]
+  echo "margin_mc = $&level"
+  let level = @n.xrep_mr2.nsg13_hv_nmos[vds] - @n.xrep_mr2.nsg13_hv_nmos[vdss]
   echo "margin_mr2 = $&level"
-  let level = @n.xdut.xmp.nsg13_hv_pmos[vds] - @n.xdut.xmp.nsg13_hv_pmos[vdss]
+  let level = @n.xrep_mp.nsg13_hv_pmos[vds] - @n.xrep_mp.nsg13_hv_pmos[vdss]
   echo "margin_mp = $&level"
-* the path cells sink Ic/2 at a and source Ic/4 at b
-  if pathc > 0
-    let level = @n.xdut.xma_3.nsg13_hv_nmos[vds] - @n.xdut.xma_3.nsg13_hv_nmos[vdss]
-    echo "margin_ma_3 = $&level"
-    let level = @n.xdut.xma_4.nsg13_hv_nmos[vds] - @n.xdut.xma_4.nsg13_hv_nmos[vdss]
-    echo "margin_ma_4 = $&level"
-    let level = @n.xdut.xmb_1.nsg13_hv_pmos[vds] - @n.xdut.xmb_1.nsg13_hv_pmos[vdss]
-    echo "margin_mb_1 = $&level"
-    let level = @n.xdut.xmb_2.nsg13_hv_pmos[vds] - @n.xdut.xmb_2.nsg13_hv_pmos[vdss]
-    echo "margin_mb_2 = $&level"
-  else
-    let level = @n.xdut.xmb.nsg13_hv_pmos[vds] - @n.xdut.xmb.nsg13_hv_pmos[vdss]
-    echo "margin_mb = $&level"
-  end
-  let level = @n.xdut.xmx_1.nsg13_hv_pmos[vds] - @n.xdut.xmx_1.nsg13_hv_pmos[vdss]
-  echo "margin_mx_1 = $&level"
-  let level = @n.xdut.xmx_2.nsg13_hv_pmos[vds] - @n.xdut.xmx_2.nsg13_hv_pmos[vdss]
-  echo "margin_mx_2 = $&level"
+  let level = @n.xrep_mb.nsg13_hv_pmos[vds] - @n.xrep_mb.nsg13_hv_pmos[vdss]
+  echo "margin_mb = $&level"
+  let level = @n.xrep_mx.nsg13_hv_pmos[vds] - @n.xrep_mx.nsg13_hv_pmos[vdss]
+  echo "margin_mx = $&level"
 * Z source: in ccii_lz each string of two units is one long device, whose
 * drain-side unit sets its margin while the vdd-side unit runs in triode
   if lzc > 0
-    let level = @n.xdut.xmzb_1.nsg13_hv_pmos[vds] - @n.xdut.xmzb_1.nsg13_hv_pmos[vdss]
+    let level = @n.xrep_mzb_1.nsg13_hv_pmos[vds] - @n.xrep_mzb_1.nsg13_hv_pmos[vdss]
     echo "margin_mz_1 = $&level"
-    let level = @n.xdut.xmzb_2.nsg13_hv_pmos[vds] - @n.xdut.xmzb_2.nsg13_hv_pmos[vdss]
+    let level = @n.xrep_mzb_2.nsg13_hv_pmos[vds] - @n.xrep_mzb_2.nsg13_hv_pmos[vdss]
     echo "margin_mz_2 = $&level"
-    let level = @n.xdut.xmzb_3.nsg13_hv_pmos[vds] - @n.xdut.xmzb_3.nsg13_hv_pmos[vdss]
+    let level = @n.xrep_mzb_3.nsg13_hv_pmos[vds] - @n.xrep_mzb_3.nsg13_hv_pmos[vdss]
     echo "margin_mz_3 = $&level"
-    let level = @n.xdut.xmzb_4.nsg13_hv_pmos[vds] - @n.xdut.xmzb_4.nsg13_hv_pmos[vdss]
+    let level = @n.xrep_mzb_4.nsg13_hv_pmos[vds] - @n.xrep_mzb_4.nsg13_hv_pmos[vdss]
     echo "margin_mz_4 = $&level"
   else
-    let level = @n.xdut.xmz_1.nsg13_hv_pmos[vds] - @n.xdut.xmz_1.nsg13_hv_pmos[vdss]
-    echo "margin_mz_1 = $&level"
-    let level = @n.xdut.xmz_2.nsg13_hv_pmos[vds] - @n.xdut.xmz_2.nsg13_hv_pmos[vdss]
-    echo "margin_mz_2 = $&level"
+    let level = @n.xrep_mz.nsg13_hv_pmos[vds] - @n.xrep_mz.nsg13_hv_pmos[vdss]
+    echo "margin_mz = $&level"
   end
 
 * Z error current: X held at VCM, positive into Z

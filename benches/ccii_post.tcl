@@ -13,13 +13,10 @@ source [file join $root lib ccii_model.tcl]
 namespace eval ::ccii_post {
     variable hbts    {q1 d1 q2 q3 d3 q4 q5 qr}
     variable forward {q1 q3 q5 qr}
-    # bias members by path_cell: ccii and ccii_lz, then ccii_p and ccii_p_lz
-    variable mos     {
-        0 {mr1 ma_1 ma_2 mc_1 mc_2 mc_3 mc_4 mc_5 mc_6 mc_7 mc_8 mr2 mp mb mx_1 mx_2}
-        1 {mr1 ma_1 ma_2 ma_3 ma_4 mc_1 mc_2 mc_3 mc_4 mc_5 mc_6 mc_7 mc_8 mr2 mp mb_1 mb_2 mx_1 mx_2}
-    }
-    # Z source members by long_z: two units in ccii, four strings in ccii_lz
-    variable z_source {0 {mz_1 mz_2} 1 {mz_1 mz_2 mz_3 mz_4}}
+    # bias members, one figure each in every cell
+    variable mos     {mr1 ma mc mr2 mp mb mx}
+    # Z source members by long_z: one in ccii, four strings in ccii_lz
+    variable z_source {0 {mz} 1 {mz_1 mz_2 mz_3 mz_4}}
     variable inputs  {op_ic1 op_ic2 op_ic3 op_ic4 op_ic5 op_beta op_ga op_gb op_gc op_gx op_gz op_gr}
 }
 
@@ -83,7 +80,6 @@ proc ::ccii_post::op {figures path} {
     variable z_source
 
     set long_z [flag $figures long_z $path]
-    set path_cell [flag $figures path_cell $path]
 
     # a dead conveyor fails every row
     if {[number $figures dead $path] != 0} {
@@ -94,7 +90,7 @@ proc ::ccii_post::op {figures path} {
     }
     set vce [worst $figures $path vce $hbts max]
     set vbc [worst $figures $path vbc $forward max]
-    set margin [worst $figures $path margin [concat [dict get $mos $path_cell] [dict get $z_source $long_z]] min]
+    set margin [worst $figures $path margin [concat $mos [dict get $z_source $long_z]] min]
     puts [format "vce_max_v = %.6g" $vce]
     puts [format "vbc_max_v = %.6g" $vbc]
     puts [format "margin_min_v = %.6g" $margin]

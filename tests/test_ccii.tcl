@@ -91,13 +91,13 @@ proc ::test::post_refused {mode path fragment {temp 27} {hbt typ}} {
     expect {![regexp -line {^rx_ratio = |^vce_max_v = } $output]} "refusal printed a figure: $output"
 }
 
-# Run a conveyor bench at tt on the given cell text, as signoff would:
-# kit models, the corner's temperature and supply, the cells, the deck.
-proc ::test::bench_run {name deck cells params} {
+# Run a deck at tt on the given cell text, as signoff would: kit models,
+# the corner's temperature and supply, the cells, the deck.
+proc ::test::deck_run {name source cells params} {
     variable root
     set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     set folder [file join $root build test_ccii $name]
-    set body [join [lrange [split [read_text [file join $root benches $deck]] \n] 1 end] \n]
+    set body [join [lrange [split [read_text $source] \n] 1 end] \n]
     set text "* $name\n.lib $kit/cornerMOShv.lib mos_tt\n.lib $kit/cornerHBT.lib hbt_typ\n"
     append text ".lib $kit/cornerRES.lib res_typ\n.lib $kit/cornerCAP.lib cap_typ\n"
     append text ".temp 27\n.include cells.spice\n.param vdd=2.5\n"
@@ -111,6 +111,11 @@ proc ::test::bench_run {name deck cells params} {
     set code [catch {exec $root/benches/run_deck.sh $deck_path $folder $cells_path 2>@1} output]
     expect {$code == 0} "bench $name failed: $output"
     return [list [figures $folder/figures] $folder/run.log]
+}
+
+proc ::test::bench_run {name deck cells params} {
+    variable root
+    return [deck_run $name [file join $root benches $deck] $cells $params]
 }
 
 # every conveyor cell, because ngspice wants each cell that a deck names
@@ -160,13 +165,16 @@ case "ccii_ac at 502 ohm and tt holds its rows and lags in their sense" {
     holds_row rx_ratio $ratio ccii_rx_ratio
 }
 
-case "ccii_op on ccii_p prints the margins of its four A-sink and two B-source units" {
+case "ccii_op on ccii_p prints one margin for each bias member" {
     lassign [bench_run op_path ccii_op.sp $plain {rx_target 502 path 1}] figures log
     expect {[dict get $figures dead] == 0} "dead conveyor"
     expect {[dict get $figures path_cell] == 1} "path_cell = [dict get $figures path_cell]"
-    foreach unit {ma_3 ma_4 mb_1 mb_2} {
-        set margin [dict get $figures margin_$unit]
-        expect {$margin >= [row_limit ccii_p_margin_v min]} "margin_$unit = $margin"
+    set printed [lsort [lsearch -all -inline -glob [dict keys $figures] margin_*]]
+    set members [lsort {margin_mr1 margin_ma margin_mc margin_mr2 margin_mp margin_mb margin_mx margin_mz}]
+    expect {$printed eq $members} "margins printed: $printed"
+    foreach name $members {
+        set margin [dict get $figures $name]
+        expect {$margin >= [row_limit ccii_p_margin_v min]} "$name = $margin"
     }
     set margin [dict get [post_figures op $log] margin_min_v]
     expect {$margin >= [row_limit ccii_p_margin_v min]} "margin_min_v = $margin"
@@ -183,6 +191,100 @@ case "ccii_ac on ccii_p holds its rows with the unit counts of the path cell" {
     }
     set ratio [dict get [post_figures ac $log] rx_ratio]
     holds_row rx_ratio $ratio ccii_p_rx_ratio
+}
+
+# ---------------------------------------------------------------------------
+# Replica units against the DUT's own probes
+# ---------------------------------------------------------------------------
+
+# Each figure of the DUT deck against the benches' figure of its member: a
+# unit margin (margin_x<member>_<k>) against margin_<member>, the drain-side
+# unit of long-Z string k against margin_mz_<k>, a summed input against the
+# same name. Every member margin and input of the benches must be met.
+proc ::test::agrees {bench dut} {
+    set met [list]
+    dict for {name value} $dut {
+        if {[regexp {^margin_xmzb_(\d)$} $name -> string]} {
+            set member margin_mz_$string
+        } elseif {[regexp {^margin_x(m[a-z0-9]+?)(_\d+)?$} $name -> device]} {
+            set member margin_$device
+        } else {
+            set member $name
+        }
+        expect {[dict exists $bench $member]} "the benches print no $member for $name"
+        set got [dict get $bench $member]
+        if {[string match margin_* $member]} {
+            expect {abs($got - $value) < 1e-5} "$member = $got, $name = $value"
+        } else {
+            expect {abs($got / $value - 1) < 1e-4} "$member = $got, $name = $value"
+        }
+        lappend met $member
+    }
+    foreach name [dict keys $bench] {
+        if {[regexp {^(margin_m|op_)} $name]} {
+            expect {$name in $met} "$name of the benches has no DUT figure"
+        }
+    }
+}
+
+# Both benches on BENCH_CELLS, then the DUT deck on DUT_CELLS at the Ic that
+# they found. The Ic goes over with the 6 digits of ic_ua, which moves a
+# margin by well under 1 uV.
+proc ::test::replicas_agree {name bench_cells dut_cells params} {
+    variable root
+    lassign [bench_run ${name}_op ccii_op.sp $bench_cells $params] op
+    lassign [bench_run ${name}_ac ccii_ac.sp $bench_cells $params] ac
+    expect {[dict get $op dead] == 0 && [dict get $ac dead] == 0} "dead conveyor"
+    expect {[dict get $op ic_ua] == [dict get $ac ic_ua]} "ic_ua [dict get $op ic_ua] and [dict get $ac ic_ua]"
+    set bias [list ibias_fixed [expr {[dict get $op ic_ua] * 1e-6 / 8}]]
+    set deck [file join $root tests cases ccii_dut_probes.sp]
+    lassign [deck_run ${name}_dut $deck $dut_cells [concat $params $bias]] dut
+    agrees [dict merge $op $ac] $dut
+}
+
+case "the conveyor benches probe no device inside xdut" {
+    foreach deck {ccii_op.sp ccii_ac.sp} {
+        set text [read_text [file join $root benches $deck]]
+        expect {![regexp -nocase {@[a-z]\.xdut\.} $text]} "$deck probes a device of xdut"
+    }
+}
+
+# The second simulation of the replicas. A replica on a swapped terminal or
+# a member figure off by a unit count misses it by far more than 10 uV or
+# 1e-4.
+foreach {cell params} {
+    ccii      {rx_target 502}
+    ccii_lz   {rx_target 502 lz 1}
+    ccii_p    {rx_target 502 path 1}
+    ccii_p_lz {rx_target 502 path 1 lz 1}
+} {
+    case "replicas in $cell give the figures of its own units at tt and 502 ohm" {
+        replicas_agree replica_$cell $plain $plain $params
+    }
+}
+
+case "replicas in ccii_p with two output mirror units give the figures of its own units" {
+    set folder [file join $scratch mirror_units_2]
+    exec tclsh [file join $root benches path_units.tcl] 2 $folder
+    set cells ""
+    foreach path [list [file join $root cells ccii.spice] [file join $root cells ccii_lz.spice] \
+                      [file join $folder ccii_p.spice] [file join $folder ccii_p_lz.spice]] {
+        append cells [read_text $path]
+    }
+    replicas_agree replica_units_2 $cells $cells {rx_target 502 path 1 mirror_units 2}
+}
+
+# An extracted cell names its devices X0, X1 and so on.
+case "the benches read ccii with renumbered devices as they read its schematic" {
+    set count 0
+    set renumbered [list]
+    foreach line [split $plain \n] {
+        if {[regexp {^X\S+(\s.*)$} $line -> rest]} {
+            set line X[incr count]$rest
+        }
+        lappend renumbered $line
+    }
+    replicas_agree replica_renumbered [join $renumbered \n] $plain {rx_target 502}
 }
 
 # ---------------------------------------------------------------------------
@@ -275,9 +377,9 @@ foreach {label changes name value} {
     "larger of two VCE, 1.7 first" {vce_q1 1.7 vce_qr 1.6} vce_max_v    1.7
     "larger of two VCE, 1.7 last"  {vce_q1 1.6 vce_qr 1.7} vce_max_v    1.7
     "smallest margin first"    {margin_mr1 0.05}           margin_min_v 0.05
-    "smallest margin last"     {margin_mz_2 0.05}          margin_min_v 0.05
-    "smaller of two margins, 0.04 first" {margin_mr1 0.04 margin_mz_2 0.05} margin_min_v 0.04
-    "smaller of two margins, 0.04 last"  {margin_mr1 0.05 margin_mz_2 0.04} margin_min_v 0.04
+    "smallest margin last"     {margin_mz 0.05}            margin_min_v 0.05
+    "smaller of two margins, 0.04 first" {margin_mr1 0.04 margin_mz 0.05} margin_min_v 0.04
+    "smaller of two margins, 0.04 last"  {margin_mr1 0.05 margin_mz 0.04} margin_min_v 0.04
 } {
     case "ccii post picks the $label" {
         set path [edited_log $op_log [file join $scratch op_[string map {" " _ , ""} $label].log] $changes]
@@ -304,10 +406,10 @@ foreach {label changes value} {
 set path_log [file join $root tests cases ccii_p_op_figures.txt]
 
 foreach {label changes value} {
-    "smallest path-cell margin first"              {margin_mr1 0.05}                  0.05
-    "smallest path-cell margin last"               {margin_mz_2 0.05}                 0.05
-    "smaller of two path-cell margins, 0.04 first" {margin_ma_4 0.04 margin_mb_2 0.05} 0.04
-    "smaller of two path-cell margins, 0.04 last"  {margin_ma_4 0.05 margin_mb_2 0.04} 0.04
+    "smallest path-cell margin first"              {margin_mr1 0.05}               0.05
+    "smallest path-cell margin last"               {margin_mz 0.05}                0.05
+    "smaller of two path-cell margins, 0.04 first" {margin_ma 0.04 margin_mb 0.05} 0.04
+    "smaller of two path-cell margins, 0.04 last"  {margin_ma 0.05 margin_mb 0.04} 0.04
 } {
     case "ccii post picks the $label" {
         set path [edited_log $path_log [file join $scratch p_[string map {" " _ , "" - ""} $label].log] $changes]
@@ -329,7 +431,7 @@ case "ccii post prints a VCE just past its row" {
 
 case "ccii post prints a margin just past its row" {
     set limit [row_limit ccii_margin_v min]
-    set path [edited_log $op_log [file join $scratch op_margin_past.log] [list margin_mx_1 [expr {$limit - 1e-3}]]]
+    set path [edited_log $op_log [file join $scratch op_margin_past.log] [list margin_mx [expr {$limit - 1e-3}]]]
     set got [dict get [post_figures op $path] margin_min_v]
     expect {$got < $limit} "margin_min_v = $got meets $limit"
 }
@@ -354,7 +456,7 @@ foreach {bound factor} {max 1.0005 min 0.9995} {
 
 case "ccii post prints a path-cell B-source margin just past its row" {
     set limit [row_limit ccii_p_margin_v min]
-    set path [edited_log $path_log [file join $scratch p_margin_past.log] [list margin_mb_2 [expr {$limit - 1e-3}]]]
+    set path [edited_log $path_log [file join $scratch p_margin_past.log] [list margin_mb [expr {$limit - 1e-3}]]]
     set got [dict get [post_figures op $path] margin_min_v]
     expect {$got < $limit} "margin_min_v = $got meets $limit"
 }
@@ -418,15 +520,15 @@ case "ccii post refuses a missing or garbled long_z" {
     post_refused op [edited_log $op_log [file join $scratch op_long_z_x.log] {long_z yes}] "long_z"
 }
 
-case "ccii post refuses a path-cell log without its second B-source unit" {
-    set text [regsub -line {^margin_mb_2 = .*\n} [read_text $path_log] ""]
-    post_refused op [write_text [file join $scratch p_lacking.log] $text] "no margin_mb_2"
+case "ccii post refuses a path-cell log without its B-source margin" {
+    set text [regsub -line {^margin_mb = .*\n} [read_text $path_log] ""]
+    post_refused op [write_text [file join $scratch p_lacking.log] $text] "no margin_mb"
 }
 
-case "ccii post refuses a missing or garbled path_cell" {
-    set text [regsub -line {^path_cell = .*\n} [read_text $op_log] ""]
-    post_refused op [write_text [file join $scratch op_no_path_cell.log] $text] "no path_cell"
-    post_refused op [edited_log $op_log [file join $scratch op_path_cell_2.log] {path_cell 2}] "neither 0 nor 1"
+# a log of the benches before the replicas gave a margin for each unit
+case "ccii post refuses unit margins in place of a member's" {
+    set text [regsub -line {^margin_ma = .*\n} [read_text $op_log] "margin_ma_1 = 0.431\nmargin_ma_2 = 0.431\n"]
+    post_refused op [write_text [file join $scratch op_unit_margins.log] $text] "no margin_ma"
 }
 
 case "ccii post refuses a missing or fractional unit count" {
