@@ -174,6 +174,14 @@ characterise:
 	$(call CHARACTERISE_SIM,ccii_op,--corner tt --schematic --samples 0 --at $(SWEEP),ccii_op_sweep)
 	$(call CHARACTERISE_SIM,ccii_ac,--schematic,ccii_ac)
 	$(call CHARACTERISE_SIM,ccii_op,--schematic,ccii_op)
+	$(call CHARACTERISE_SIM,ccii_ac,--samples 0,ccii_ac_extracted)
+	$(call CHARACTERISE_SIM,ccii_op,--samples 0,ccii_op_extracted)
+	$(call CHARACTERISE_SIM,ccii_lz_ac,--schematic,ccii_lz_ac)
+	$(call CHARACTERISE_SIM,ccii_lz_op,--schematic,ccii_lz_op)
+	$(call CHARACTERISE_SIM,ccii_p_ac,--schematic,ccii_p_ac)
+	$(call CHARACTERISE_SIM,ccii_p_op,--schematic,ccii_p_op)
+	$(call CHARACTERISE_SIM,ccii_p_lz_ac,--schematic,ccii_p_lz_ac)
+	$(call CHARACTERISE_SIM,ccii_p_lz_op,--schematic,ccii_p_lz_op)
 	$(call CHARACTERISE_SIM,ccii_path,--schematic,ccii_path)
 
 # ---------------------------------------------------------------------------
@@ -181,7 +189,7 @@ characterise:
 # ---------------------------------------------------------------------------
 
 PATH_UNITS    := $(BUILD)/path_units
-PATH_UNITS_AT := --at path=1 --at rx_target=502
+PATH_UNITS_AT := --at rx_target=502
 
 # signoff sim exits 1 when a row misses; its last line tells a finished run.
 # Each run empties its own --out folder, so the cells of nN sit above them.
@@ -189,17 +197,17 @@ PATH_UNITS_SIM = signoff sim signoff/qosc.toml $(1) --schematic -j 3 --out $(PAT
 	> $(PATH_UNITS)/$(2).txt; tail -1 $(PATH_UNITS)/$(2).txt | grep -q '^Not a sign-off' \
 	|| { tail -3 $(PATH_UNITS)/$(2).txt; exit 1; }
 
-# signoff refuses a parameter that a deck never uses: ccii_op takes no
-# mirror_units and ccii_path neither that nor lz, so each bench runs alone
+# signoff refuses a parameter that a deck never uses: ccii_p_op takes no
+# mirror_units and ccii_path no mirror_units, so each bench runs alone
 define PATH_UNITS_RUN
 	tclsh benches/path_units.tcl $(1) $(PATH_UNITS)/n$(1)
-	$(call PATH_UNITS_SIM,ccii_op -D path_cells=$(PATH_UNITS)/n$(1) --corner tt --samples 40 \
-	    $(PATH_UNITS_AT) --at lz=0,n$(1)/mc_op)
-	$(call PATH_UNITS_SIM,ccii_ac -D path_cells=$(PATH_UNITS)/n$(1) --corner tt --samples 40 \
-	    $(PATH_UNITS_AT) --at lz=0 --at mirror_units=$(1),n$(1)/mc_ac)
-	$(call PATH_UNITS_SIM,ccii_ac -D path_cells=$(PATH_UNITS)/n$(1) --samples 0 \
-	    $(PATH_UNITS_AT) --at lz=0 --at mirror_units=$(1),n$(1)/ac)
-	$(call PATH_UNITS_SIM,ccii_path -D path_cells=$(PATH_UNITS)/n$(1) --samples 0 $(PATH_UNITS_AT),n$(1)/path)
+	$(call PATH_UNITS_SIM,ccii_p_op -D path_cells=$(PATH_UNITS)/n$(1) --corner tt --samples 40 \
+	    $(PATH_UNITS_AT),n$(1)/mc_op)
+	$(call PATH_UNITS_SIM,ccii_p_ac -D path_cells=$(PATH_UNITS)/n$(1) --corner tt --samples 40 \
+	    $(PATH_UNITS_AT) --at mirror_units=$(1),n$(1)/mc_ac)
+	$(call PATH_UNITS_SIM,ccii_p_ac -D path_cells=$(PATH_UNITS)/n$(1) --samples 0 \
+	    $(PATH_UNITS_AT) --at mirror_units=$(1),n$(1)/ac)
+	$(call PATH_UNITS_SIM,ccii_path -D path_cells=$(PATH_UNITS)/n$(1) --samples 0 $(PATH_UNITS_AT) --at path=1,n$(1)/path)
 endef
 
 path-units:
@@ -208,7 +216,7 @@ path-units:
 	$(call PATH_UNITS_RUN,2)
 	$(call PATH_UNITS_RUN,3)
 	$(call PATH_UNITS_RUN,4)
-	$(call PATH_UNITS_SIM,ccii_ac --corner tt --samples 40 --at path=0 --at lz=0 --at rx_target=502,plain)
+	$(call PATH_UNITS_SIM,ccii_ac --corner tt --samples 40 --schematic --at rx_target=502,plain)
 	tclsh benches/path_units_table.tcl $(PATH_UNITS) $(PATH_UNITS)/table.txt
 	@cat $(PATH_UNITS)/table.txt
 

@@ -180,7 +180,7 @@ if {$output ne ""} {
 
 # CCII3: the plain cell
 set plain [file join $study plain]
-set plain_alpha [figures [sampled $plain ccii_ac [dict create path 0 lz 0 rx_target $rx_target]] alpha]
+set plain_alpha [figures [sampled $plain ccii_ac [dict create rx_target $rx_target]] alpha]
 set plain_sigma [log_sigma $plain_alpha $plain]
 
 set columns {
@@ -206,19 +206,19 @@ foreach units $units_list {
     foreach out [list $mc_op $mc_ac $ac $path] {
         check_netlists $out $units
     }
-    set conveyor [dict create path 1 lz 0 mirror_units $units rx_target $rx_target]
+    set conveyor [dict create mirror_units $units rx_target $rx_target]
     set static [dict remove $conveyor mirror_units]
 
     # nominal lags
-    set mirror_lag [figure [nominal $ac ccii_ac tt $conveyor] lag_mir_deg]
+    set mirror_lag [figure [nominal $ac ccii_p_ac tt $conveyor] lag_mir_deg]
     set path_lags [list]
     foreach corner $corners {
         lappend path_lags [figure [nominal $path ccii_path $corner [dict create path 1 rx_target $rx_target]] path_lag_deg]
     }
 
     # mismatch
-    set alpha [figures [sampled $mc_ac ccii_ac $conveyor] alpha]
-    set op_logs [sampled $mc_op ccii_op $static]
+    set alpha [figures [sampled $mc_ac ccii_p_ac $conveyor] alpha]
+    set op_logs [sampled $mc_op ccii_p_op $static]
     set signed [figures $op_logs offset_signed_mv]
     set offset [figures $op_logs offset_mv]
 

@@ -98,6 +98,10 @@ proc ::test::deck_run {name source cells params} {
     set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     set folder [file join $root build test_ccii $name]
     set body [join [lrange [split [read_text $source] \n] 1 end] \n]
+    # signoff finds included bench bodies on its source path; here they go inline
+    while {[regexp -line {^\.include (benches/\S+)$} $body line included]} {
+        set body [string map [list $line [read_text [file join $root $included]]] $body]
+    }
     set text "* $name\n.lib $kit/cornerMOShv.lib mos_tt\n.lib $kit/cornerHBT.lib hbt_typ\n"
     append text ".lib $kit/cornerRES.lib res_typ\n.lib $kit/cornerCAP.lib cap_typ\n"
     append text ".temp 27\n.include cells.spice\n.param vdd=2.5\n"
@@ -113,8 +117,17 @@ proc ::test::deck_run {name source cells params} {
     return [list [figures $folder/figures] $folder/run.log]
 }
 
+# ccii_op.sp and ccii_ac.sp with lz and path run the deck of that cell,
+# which sets the two itself.
 proc ::test::bench_run {name deck cells params} {
     variable root
+    if {[regexp {^ccii_(op|ac)\.sp$} $deck -> kind]} {
+        set lz [expr {[dict exists $params lz] ? [dict get $params lz] : 0}]
+        set path [expr {[dict exists $params path] ? [dict get $params path] : 0}]
+        set cell [dict get {00 ccii 10 ccii_lz 01 ccii_p 11 ccii_p_lz} $lz$path]
+        set deck ${cell}_$kind.sp
+        set params [dict remove $params lz path]
+    }
     return [deck_run $name [file join $root benches $deck] $cells $params]
 }
 
@@ -243,7 +256,7 @@ proc ::test::replicas_agree {name bench_cells dut_cells params} {
 }
 
 case "the conveyor benches probe no device inside xdut" {
-    foreach deck {ccii_op.sp ccii_ac.sp} {
+    foreach deck [glob -tails -directory [file join $root benches] ccii*_op.sp ccii*_ac.sp ccii_*.inc] {
         set text [read_text [file join $root benches $deck]]
         expect {![regexp -nocase {@[a-z]\.xdut\.} $text]} "$deck probes a device of xdut"
     }
@@ -570,4 +583,13 @@ case "ccii post takes re and rb at the HBT corner" {
 
 case "ccii post refuses an unknown mode" {
     post_refused dc $ac_log "usage"
+}
+
+case "each conveyor deck names its one cell and includes the shared body" {
+    foreach {cell kind} {ccii op ccii ac ccii_lz op ccii_lz ac ccii_p op ccii_p ac ccii_p_lz op ccii_p_lz ac} {
+        set text [read_text [file join $root benches ${cell}_$kind.sp]]
+        set named [regexp -all -inline -line {^xdut\s.*\s(\S+)$} $text]
+        expect {[llength $named] == 2 && [lindex $named 1] eq $cell} "${cell}_$kind.sp names [lmap {- c} $named {set c}]"
+        expect {[regexp -line "^\\.include benches/ccii_$kind\\.inc\$" $text]} "${cell}_$kind.sp lacks its body"
+    }
 }

@@ -129,8 +129,8 @@ proc ::test::swap_samples {stem first last} {
     write_text $two $text
 }
 
-set ac_samples [file join n1 mc_ac spec ccii_ac tt_lz_0.0_mirror_units_1.0_path_1.0_rx_target_502.0_sample_]
-set op_samples [file join n1 mc_op spec ccii_op tt_lz_0.0_path_1.0_rx_target_502.0_sample_]
+set ac_samples [file join n1 mc_ac spec ccii_p_ac tt_mirror_units_1.0_rx_target_502.0_sample_]
+set op_samples [file join n1 mc_op spec ccii_p_op tt_rx_target_502.0_sample_]
 
 # ---------------------------------------------------------------------------
 # Generator
@@ -285,7 +285,7 @@ case "table fails on a missing figure" {
 case "table fails on 39 samples" {
     set copy [study_copy short]
     file delete -force [file join $copy ${ac_samples}40]
-    script_fails [table $copy] "39 samples of ccii_ac"
+    script_fails [table $copy] "39 samples of ccii_p_ac"
 }
 
 case "table fails on a dead sample" {
