@@ -22,21 +22,23 @@ vz    z  0  dc {vcm} ac 0
 * Replicas: one unit of each member at the unit size of its cell.
 * VCVS copy the DUT's nets onto their terminals, so that no DUT node is
 * loaded and vdd carries none of their current. The copies are scaled by
-* v(replicas), held at 0 V, so that the replicas idle through every
-* analysis but the sweep of v(replicas) from 0 to 1 V that gives the device
-* figures. Replica HBTs on forced terminals fail some operating points
+* v(replicas), held at 0 V, so that the replicas idle at a fixed forward
+* bias through every analysis but the sweep of v(replicas) from 0 to 1 V
+* that gives the device figures. An idle HBT with its terminals on one
+* node leaves its inner nodes singular in some mismatch samples, so none
+* idles at 0 V. Replica HBTs on forced terminals fail some operating points
 * from scratch at slow_hot, while the sweep reaches them from the DUT's own.
 vreplicas   replicas   0 0
-ecopy_vdd   copy_vdd   0 vol='v(vdd) * v(replicas)'
-ecopy_y     copy_y     0 vol='v(y) * v(replicas)'
-ecopy_z     copy_z     0 vol='v(z) * v(replicas)'
-ecopy_x     copy_x     0 vol='v(x) * v(replicas)'
-ecopy_a     copy_a     0 vol='v(xdut.a) * v(replicas)'
-ecopy_b     copy_b     0 vol='v(xdut.b) * v(replicas)'
-ecopy_c     copy_c     0 vol='v(xdut.c) * v(replicas)'
-ecopy_d1    copy_d1    0 vol='v(xdut.d1) * v(replicas)'
-ecopy_d3    copy_d3    0 vol='v(xdut.d3) * v(replicas)'
-ecopy_n2    copy_n2    0 vol='v(xdut.n2) * v(replicas)'
+ecopy_vdd   copy_vdd   0 vol='v(vdd) * v(replicas) + 2.5 * (1 - v(replicas))'
+ecopy_y     copy_y     0 vol='v(y) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_z     copy_z     0 vol='v(z) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_x     copy_x     0 vol='v(x) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_a     copy_a     0 vol='v(xdut.a) * v(replicas) + 0 * (1 - v(replicas))'
+ecopy_b     copy_b     0 vol='v(xdut.b) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_c     copy_c     0 vol='v(xdut.c) * v(replicas) + 0 * (1 - v(replicas))'
+ecopy_d1    copy_d1    0 vol='v(xdut.d1) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_d3    copy_d3    0 vol='v(xdut.d3) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_n2    copy_n2    0 vol='v(xdut.n2) * v(replicas) + 0 * (1 - v(replicas))'
 
 * loop units, substrate on vss as in the cell
 xrep_q1     copy_d1    copy_y     copy_a 0 npn13G2 Nx=1
@@ -47,22 +49,22 @@ xrep_q5     copy_z     copy_x     copy_c 0 npn13G2 Nx=1
 
 * member gates: filtered lines in the path cells, ibias and pg otherwise
 .if (path == 1)
-ecopy_ga    copy_ga    0 vol='v(xdut.ga) * v(replicas)'
-ecopy_gc    copy_gc    0 vol='v(xdut.gc) * v(replicas)'
-ecopy_gr    copy_gr    0 vol='v(xdut.gr) * v(replicas)'
-ecopy_gb    copy_gb    0 vol='v(xdut.gb) * v(replicas)'
-ecopy_gx    copy_gx    0 vol='v(xdut.gx) * v(replicas)'
-ecopy_gz    copy_gz    0 vol='v(xdut.gz) * v(replicas)'
+ecopy_ga    copy_ga    0 vol='v(xdut.ga) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gc    copy_gc    0 vol='v(xdut.gc) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gr    copy_gr    0 vol='v(xdut.gr) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gb    copy_gb    0 vol='v(xdut.gb) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_gx    copy_gx    0 vol='v(xdut.gx) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_gz    copy_gz    0 vol='v(xdut.gz) * v(replicas) + 1.5 * (1 - v(replicas))'
 xrep_ma     copy_a     copy_ga    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
 xrep_mc     copy_c     copy_gc    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
 xrep_mr2    copy_n2    copy_gr    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
 .else
-ecopy_ga    copy_ga    0 vol='v(ibias) * v(replicas)'
-ecopy_gc    copy_gc    0 vol='v(ibias) * v(replicas)'
-ecopy_gr    copy_gr    0 vol='v(ibias) * v(replicas)'
-ecopy_gb    copy_gb    0 vol='v(xdut.pg) * v(replicas)'
-ecopy_gx    copy_gx    0 vol='v(xdut.pg) * v(replicas)'
-ecopy_gz    copy_gz    0 vol='v(xdut.pg) * v(replicas)'
+ecopy_ga    copy_ga    0 vol='v(ibias) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gc    copy_gc    0 vol='v(ibias) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gr    copy_gr    0 vol='v(ibias) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gb    copy_gb    0 vol='v(xdut.pg) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_gx    copy_gx    0 vol='v(xdut.pg) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_gz    copy_gz    0 vol='v(xdut.pg) * v(replicas) + 1.5 * (1 - v(replicas))'
 xrep_ma     copy_a     copy_ga    0 0 sg13_hv_nmos w=8u l=1u ng=2
 xrep_mc     copy_c     copy_gc    0 0 sg13_hv_nmos w=8u l=1u ng=2
 xrep_mr2    copy_n2    copy_gr    0 0 sg13_hv_nmos w=8u l=1u ng=2
@@ -72,10 +74,10 @@ xrep_mx     copy_x     copy_gx    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng
 
 * Z source: both units of each long-Z string, or one short unit
 .if (lz == 1)
-ecopy_zs1   copy_zs1   0 vol='v(xdut.zs1) * v(replicas)'
-ecopy_zs2   copy_zs2   0 vol='v(xdut.zs2) * v(replicas)'
-ecopy_zs3   copy_zs3   0 vol='v(xdut.zs3) * v(replicas)'
-ecopy_zs4   copy_zs4   0 vol='v(xdut.zs4) * v(replicas)'
+ecopy_zs1   copy_zs1   0 vol='v(xdut.zs1) * v(replicas) + 2 * (1 - v(replicas))'
+ecopy_zs2   copy_zs2   0 vol='v(xdut.zs2) * v(replicas) + 2 * (1 - v(replicas))'
+ecopy_zs3   copy_zs3   0 vol='v(xdut.zs3) * v(replicas) + 2 * (1 - v(replicas))'
+ecopy_zs4   copy_zs4   0 vol='v(xdut.zs4) * v(replicas) + 2 * (1 - v(replicas))'
 xrep_mzt_1  copy_zs1   copy_gz    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
 xrep_mzb_1  copy_z     copy_gz    copy_zs1 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
 xrep_mzt_2  copy_zs2   copy_gz    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2

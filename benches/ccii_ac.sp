@@ -16,6 +16,9 @@
 * ---------------------------------------------------------------------------
 
 .param rx_target=502 vcm=1.5 ic_fixed=0 lz=0 path=0 mirror_units=1
+* Every node is shunted by 10 GOhm, 0.25 nA at 2.5 V, because the
+* extracted cell keeps the shorted dummy units, at which some mismatch
+* samples find no operating point without it.
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9 rshunt=1e10
 
 xdut  vdd 0 y x z ibias ccii

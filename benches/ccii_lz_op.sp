@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 
 .param rx_target=502 vcm=1.5 ic_fixed=0 lz=1 path=0
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9 rshunt=1e10
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 xdut  vdd 0 y x z ibias ccii_lz
 

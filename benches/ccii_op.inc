@@ -21,40 +21,42 @@ vz    z  0  {vcm}
 * Replicas: one unit of each bias member at the unit size of its cell.
 * VCVS copy the DUT's nets onto their terminals, so that no DUT node is
 * loaded and vdd carries none of their current. The copies are scaled by
-* v(replicas), held at 0 V, so that the replicas idle through every
-* analysis but the sweep of v(replicas) from 0 to 1 V that gives the device
-* figures. Replica HBTs on forced terminals fail some operating points
+* v(replicas), held at 0 V, so that the replicas idle at a fixed forward
+* bias through every analysis but the sweep of v(replicas) from 0 to 1 V
+* that gives the device figures. An idle HBT with its terminals on one
+* node leaves its inner nodes singular in some mismatch samples, so none
+* idles at 0 V. Replica HBTs on forced terminals fail some operating points
 * from scratch at slow_hot, while the sweep reaches them from the DUT's own.
 vreplicas   replicas   0 0
-ecopy_vdd   copy_vdd   0 vol='v(vdd) * v(replicas)'
-ecopy_ibias copy_ibias 0 vol='v(ibias) * v(replicas)'
-ecopy_z     copy_z     0 vol='v(z) * v(replicas)'
-ecopy_x     copy_x     0 vol='v(x) * v(replicas)'
-ecopy_a     copy_a     0 vol='v(xdut.a) * v(replicas)'
-ecopy_b     copy_b     0 vol='v(xdut.b) * v(replicas)'
-ecopy_c     copy_c     0 vol='v(xdut.c) * v(replicas)'
-ecopy_n2    copy_n2    0 vol='v(xdut.n2) * v(replicas)'
-ecopy_pg    copy_pg    0 vol='v(xdut.pg) * v(replicas)'
+ecopy_vdd   copy_vdd   0 vol='v(vdd) * v(replicas) + 2.5 * (1 - v(replicas))'
+ecopy_ibias copy_ibias 0 vol='v(ibias) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_z     copy_z     0 vol='v(z) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_x     copy_x     0 vol='v(x) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_a     copy_a     0 vol='v(xdut.a) * v(replicas) + 0 * (1 - v(replicas))'
+ecopy_b     copy_b     0 vol='v(xdut.b) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_c     copy_c     0 vol='v(xdut.c) * v(replicas) + 0 * (1 - v(replicas))'
+ecopy_n2    copy_n2    0 vol='v(xdut.n2) * v(replicas) + 0 * (1 - v(replicas))'
+ecopy_pg    copy_pg    0 vol='v(xdut.pg) * v(replicas) + 1.5 * (1 - v(replicas))'
 
 * member gates: filtered lines in the path cells, ibias and pg otherwise
 .if (path == 1)
-ecopy_ga    copy_ga    0 vol='v(xdut.ga) * v(replicas)'
-ecopy_gc    copy_gc    0 vol='v(xdut.gc) * v(replicas)'
-ecopy_gr    copy_gr    0 vol='v(xdut.gr) * v(replicas)'
-ecopy_gb    copy_gb    0 vol='v(xdut.gb) * v(replicas)'
-ecopy_gx    copy_gx    0 vol='v(xdut.gx) * v(replicas)'
-ecopy_gz    copy_gz    0 vol='v(xdut.gz) * v(replicas)'
+ecopy_ga    copy_ga    0 vol='v(xdut.ga) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gc    copy_gc    0 vol='v(xdut.gc) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gr    copy_gr    0 vol='v(xdut.gr) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gb    copy_gb    0 vol='v(xdut.gb) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_gx    copy_gx    0 vol='v(xdut.gx) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_gz    copy_gz    0 vol='v(xdut.gz) * v(replicas) + 1.5 * (1 - v(replicas))'
 xrep_mr1    copy_ibias copy_ibias 0 0 sg13_hv_nmos w=2u l=0.5u ng=2
 xrep_ma     copy_a     copy_ga    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
 xrep_mc     copy_c     copy_gc    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
 xrep_mr2    copy_n2    copy_gr    0 0 sg13_hv_nmos w=2u l=0.5u ng=2
 .else
-ecopy_ga    copy_ga    0 vol='v(ibias) * v(replicas)'
-ecopy_gc    copy_gc    0 vol='v(ibias) * v(replicas)'
-ecopy_gr    copy_gr    0 vol='v(ibias) * v(replicas)'
-ecopy_gb    copy_gb    0 vol='v(xdut.pg) * v(replicas)'
-ecopy_gx    copy_gx    0 vol='v(xdut.pg) * v(replicas)'
-ecopy_gz    copy_gz    0 vol='v(xdut.pg) * v(replicas)'
+ecopy_ga    copy_ga    0 vol='v(ibias) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gc    copy_gc    0 vol='v(ibias) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gr    copy_gr    0 vol='v(ibias) * v(replicas) + 0.8 * (1 - v(replicas))'
+ecopy_gb    copy_gb    0 vol='v(xdut.pg) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_gx    copy_gx    0 vol='v(xdut.pg) * v(replicas) + 1.5 * (1 - v(replicas))'
+ecopy_gz    copy_gz    0 vol='v(xdut.pg) * v(replicas) + 1.5 * (1 - v(replicas))'
 xrep_mr1    copy_ibias copy_ibias 0 0 sg13_hv_nmos w=8u l=1u ng=2
 xrep_ma     copy_a     copy_ga    0 0 sg13_hv_nmos w=8u l=1u ng=2
 xrep_mc     copy_c     copy_gc    0 0 sg13_hv_nmos w=8u l=1u ng=2
@@ -66,10 +68,10 @@ xrep_mx     copy_x     copy_gx    copy_vdd copy_vdd sg13_hv_pmos w=16u l=0.9u ng
 
 * Z source: the drain-side unit of each long-Z string, or one short unit
 .if (lz == 1)
-ecopy_zs1   copy_zs1   0 vol='v(xdut.zs1) * v(replicas)'
-ecopy_zs2   copy_zs2   0 vol='v(xdut.zs2) * v(replicas)'
-ecopy_zs3   copy_zs3   0 vol='v(xdut.zs3) * v(replicas)'
-ecopy_zs4   copy_zs4   0 vol='v(xdut.zs4) * v(replicas)'
+ecopy_zs1   copy_zs1   0 vol='v(xdut.zs1) * v(replicas) + 2 * (1 - v(replicas))'
+ecopy_zs2   copy_zs2   0 vol='v(xdut.zs2) * v(replicas) + 2 * (1 - v(replicas))'
+ecopy_zs3   copy_zs3   0 vol='v(xdut.zs3) * v(replicas) + 2 * (1 - v(replicas))'
+ecopy_zs4   copy_zs4   0 vol='v(xdut.zs4) * v(replicas) + 2 * (1 - v(replicas))'
 xrep_mzb_1  copy_z     copy_gz    copy_zs1 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
 xrep_mzb_2  copy_z     copy_gz    copy_zs2 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2
 xrep_mzb_3  copy_z     copy_gz    copy_zs3 copy_vdd sg13_hv_pmos w=16u l=0.9u ng=2

@@ -10,7 +10,7 @@
 * ---------------------------------------------------------------------------
 
 .param ibias_fixed=57u vcm=1.5 lz=0 path=0 mirror_units=1
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9 rshunt=1e10
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 vdd   vdd 0 {vdd}
 ib    vdd ibias {ibias_fixed}
