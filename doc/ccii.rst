@@ -1,6 +1,6 @@
-=====================================
-Translinear CCII+ ``ccii``, schematic
-=====================================
+=========================
+Translinear CCII+ ``ccii``
+=========================
 
 1 Design
 ========
@@ -346,15 +346,29 @@ driven into X, and scales the bias by Rx/target until Rx is within 0.1% of
 its first guess of 0.3 V/rx_target). A parameter ``ic_fixed`` sets Ic
 directly and skips the search. Y and Z sit at VCM = 1.50 V.
 
-Both decks take the parameters ``lz`` and ``path``. With ``lz = 1`` the
-device under test is ``ccii_lz`` and otherwise ``ccii``, and ``path = 1``
-puts ``ccii_p_lz`` or ``ccii_p`` in their place, so every row runs on all
-four cells with one deck each. The path cells hold other unit counts, so
-the decks probe their A sink and B source units by their own names and
-print the unit count of each loop member (``units_q1`` to ``units_q5``),
-which the post hands to the expressions. ``ccii_ac`` takes
-``mirror_units``, the Q4 and Q5 units of a path cell (1 in ``ccii_p``),
-for the unit study of Section 14.
+Each cell has its own pair of decks, ``ccii_op.sp`` and ``ccii_ac.sp``
+for ``ccii``, ``ccii_lz_op.sp`` and ``ccii_lz_ac.sp`` and so on, because
+``signoff`` holds a row to the layout of every cell that its deck names.
+Each deck names one cell and sets ``lz`` and ``path`` for it, and includes
+the body that all four share (``benches/ccii_op.inc`` and
+``benches/ccii_ac.inc``). The path cells hold other unit counts, so the
+decks print the unit count of each loop member (``units_q1`` to
+``units_q5``), which the post hands to the expressions. The path decks take
+``mirror_units``, the Q4 and Q5 units of a path cell (1 in ``ccii_p``), for
+the unit study of Section 14.
+
+The device figures (Vds − Vdsat, Ic, β, output conductances) are read on
+replica units in the bench, one a member at the unit size of its cell,
+whose terminals copy the cell's nets through voltage-controlled sources, so
+that no node of the cell is loaded. An extracted cell renumbers its
+devices, so an @-probe into the cell would void the run on the layout.
+The copies idle at a fixed forward bias and reach the cell's voltages in a
+final sweep. The replicas agree with @-probes of every unit of the
+schematic within 1 µV and 1e-5 relative on all four cells
+(``tests/test_ccii.tcl``, deck ``tests/cases/ccii_dut_probes.sp``). The
+decks of ``ccii`` shunt every node by 10 GΩ, because some mismatch samples
+of the extracted cell find no operating point at its shorted dummy units
+without it.
 
 ``benches/ccii_op.sp`` prints the offset \|Vx − Vy| with X open, the
 collector-emitter and base-collector bias of every HBT member, Vds − Vdsat
@@ -396,9 +410,8 @@ above that pole.
 the largest collector-emitter bias (``vce_max_v``), the largest forward
 base-collector bias (``vbc_max_v``) and the smallest bias margin
 (``margin_min_v``). The deck prints ``long_z``, which tells the post how
-many Z-source margins to expect: two units in ``ccii``, four strings in
-``ccii_lz``. It also prints ``path_cell``, which names the list of bias
-units (four A-sink and two B-source units in the path cells). A string of ``ccii_lz`` counts as one long device, so its
+many Z-source margins to expect: one member in ``ccii``, four strings in
+``ccii_lz``. A string of ``ccii_lz`` counts as one long device, so its
 margin is that of the drain-side unit, and the unit at VDD, which runs in
 triode by design, has none. In ``ccii_ac`` the Z-source conductance of a
 string is 1/(rd + rs + (gm + gmb)·rd·rs), with rd and rs the output
@@ -505,7 +518,7 @@ rows, whose draws changed when the decks came to name the path cells
      - missed: 4.40°, slow_hot, 800 MHz
 
 Each row has a twin for ``ccii_lz`` (``ccii_lz_offset_mv`` and so on, with
-``cell = "ccii_lz"`` and ``lz = 1``), with the same figure and limit. The
+``cell = "ccii_lz"`` on the decks of ``ccii_lz``), with the same figure and limit. The
 ``ccii_lz`` rows are listed in the following table, with the worst value on
 the schematic from the same run.
 
@@ -1936,7 +1949,307 @@ there. With σ 0.121 an α of a path cell is 0.76 to 1.23 over 40 samples,
 and the Z error current that follows is for the DC servos of the
 oscillator (finding R20).
 
-15 Open items
+15 Layout
+=========
+
+The layout of ``ccii`` is the block ``cells/ccii.tcl``. It stacks three
+tilings of the library on one exit bank: the PMOS sources ``ccii_pbias`` on
+top, the HBT array ``ccii_hbt`` in the middle and the NMOS sinks
+``ccii_nbias`` below, each in its own guard ring, 2.6 um apart ring to
+ring. The tilings and their patterns are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tiling
+     - Members
+     - Pattern (top row first)
+     - Groups whose centroids agree
+   * - ``ccii_hbt`` (npn13G2, ptap ring on vss)
+     - Q1, Q2, D1, QR (1 unit each), Q3, D3 (4), Q4, Q5 (2)
+     - Q3 Q4 Q5 Q3 / D3 D1 - D3 / - Q1 Q2 - / D3 - QR D3 / Q3 Q5 Q4 Q3, inside one ring of 22 dummies
+     - Q1 with Q2, Q3, Q4, Q5, D3
+   * - ``ccii_nbias`` (sg13_hv_nmos 8/1 um, ng = 2, ptap ring on vss)
+     - MR1, MR2 (1), MA (2), MC (8)
+     - MC MC MA MC MC MR1 MR2 MC MC MA MC MC, one dummy finger each end
+     - MR1 with MR2, MA, MC
+   * - ``ccii_pbias`` (sg13_hv_pmos 16/0.9 um, ng = 2, ntap ring on vdd)
+     - MP, MB (1), MX, MZ (2)
+     - MZ MX MP MB MX MZ, one dummy finger each end
+     - MP with MB, MX, MZ
+
+Every HBT unit of the conveyor, QR included, sits in the one array. A
+place marked ``-`` is a dummy inside the array: the rows must keep to four
+collector and emitter nets (the fifth Metal2 slot of Section 4 of the
+library datasheet), and Q3 with Q4 and Q5 on one row already fills them.
+Q3, Q4, Q5 and D3 each have their centroid at the array centre, so the
+loop's Q3 and Q4 and the mirror's Q4 and Q5 share one centroid. Q1 and Q2
+have one unit each and cannot share a centroid; they sit side by side on
+the middle row about the same centre, one pitch (7.1 um) apart. Under the
+gradient of the matching study (1% of Vbe in 100 um, about 80 uV/um) that
+pitch leaves about 0.57 mV of loop offset by hand, against the 5 mV row.
+The output mirror halves by turning Q4_2 and Q5_2, the two units of the
+bottom row, into dummies; Q4_1 and Q5_1 then stay side by side on the top
+row. ``make checks`` runs the centroid, guard-ring, LU.b and wide-metal
+checks on all three tilings, and all pass (0.0 nm between group centroids).
+
+The block routes the nets that leave two tilings (A, B, C, X, Z, PG, N2,
+vdd and vss) as one Metal3 run each on the exit bank. The sources sit above
+the array and the sinks below it, so A and C reach the sinks and B, X, Z
+and PG the sources across one gap each, and every run between tilings is
+2.60 um long (``build/blocks/ccii.routes``). X, B, A, C and Z take the
+first exit slots, one empty slot apart, because each signal track runs
+from its first via to its own exit. The ports ``vdd vss y x z ibias`` are
+labelled on Metal3 in the top cell, and ``lef write`` gives the LEF of the
+block and of each tiling.
+
+The area of the block, 59.5 by 88.0 um, goes as listed in the following
+table (``signoff run`` on commit 06bbc34 and the LEF sizes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um²)
+   * - 16 HBT units (7.1 by 7.51 um each)
+     - 853
+   * - 22 dummies of the ring and 4 inside the array
+     - 1386
+   * - guard ring and exit bank of the array
+     - 1018
+   * - NMOS row with its ring and exits
+     - 637
+   * - PMOS row with its ring, well and exits
+     - 573
+   * - gaps and the empty corners beside the narrower rows
+     - 811
+   * - block (``ccii.area_um2``)
+     - 5278
+
+The stretch row ``ccii_area_um2`` holds the block to 3500 um², its share
+of the oscillator's 0.04 mm², and the block misses it by 1778 um². The
+dummies and the ring of the array take 2404 um², more than the whole NMOS
+and PMOS rows; a block with the bias rows beside the array rather than
+above and below it would also give up most of the 811 um² of empty
+corners, but then A, B and X would no longer reach their sources and
+sinks across one short gap each.
+
+16 Extracted cell
+=================
+
+Every ``ccii`` row runs on the netlist that Magic extracts from the block
+with wire resistance and capacitance (``parasitics = "rc"``). The static
+rows hold on it at the three corners, within a few parts in 10⁴ of the
+schematic, while the lags grow two to three times. The rows are listed in
+the following table (``signoff run signoff/qosc.toml`` on commit 3adbefe,
+worst of the three corners at both band points).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Extracted, worst
+     - Limit
+   * - ``ccii_offset_mv``
+     - 2.81 mV (slow_hot, 502 Ω), met
+     - at most 5 mV
+   * - ``ccii_vce_max_v``
+     - 1.250 V (fast_cold), met
+     - at most 1.5 V
+   * - ``ccii_margin_v``
+     - 0.363 V (slow_hot, 502 Ω), met
+     - at least 0.1 V
+   * - ``ccii_alpha``
+     - 0.9897 to 0.9981, met
+     - 0.98 to 1.02
+   * - ``ccii_beta``
+     - 0.9924 to 0.9980, met
+     - 0.98 to 1.02
+   * - ``ccii_rx_ratio``
+     - 0.9887 to 1.0125, met
+     - 0.9 to 1.1
+   * - ``ccii_offset_mc_mv``, ``ccii_alpha_mc``
+     - no figure: some of the 80 samples find no operating point
+     - at most 5 mV; 0.98 to 1.02
+   * - ``ccii_follower_lag_deg`` (stretch)
+     - 24.1° to 25.6°, missed
+     - at most 3°
+   * - ``ccii_mirror_lag_deg`` (stretch)
+     - 11.5° to 12.8°, missed
+     - at most 1.5°
+
+The mismatch rows run 40 samples at both band points on the extracted
+cell. About one sample in eight stops in the Ic search with a singular
+matrix at one of the shorted dummy npn13G2 units, which the extracted
+netlist keeps and the schematic lacks; the same samples converge with the
+dummies taken out of a copy of the netlist, but that shifts every later
+device's mismatch draw, so it is no stand-in. A 10 GΩ shunt on every node
+mends some of them, and a smaller gmin others, but neither all. The two
+rows stay open with the schematic's figures, which miss them anyway
+(Section 9).
+
+The extracted capacitance on the inner nodes is listed in the following
+table. ``benches/node_caps.tcl`` sums every capacitor of the extracted
+netlist with one terminal on a piece of the node (``make parasitics``,
+which writes ``build/parasitics/ccii.txt``, on commit 06bbc34; the layout
+is the same on 3adbefe). Its tests hold one node of a real extracted
+netlist to a sum of its capacitor lines by hand, and the RC and C
+extractions of the same tiling to the same totals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Capacitance (fF)
+     - Largest shares, by the other net (fF)
+   * - A (Q1 and Q2 emitters, MA drains)
+     - 30.8
+     - C 7.5, vss 6.9, B 5.4, D1 5.1, ibias 4.5
+   * - B (Q2 diode, Q3 and QR bases, MB drain)
+     - 52.3
+     - vss 18.6, X 11.0, vdd 6.7, A 5.4, Y 3.3
+   * - C (Q3, Q4 and Q5 emitters, MC drains)
+     - 57.3
+     - D3 14.7, vss 14.5, Z 7.5, A 7.5, X 5.3
+   * - X (Q4 diode, Q5 bases, MX drains)
+     - 49.8
+     - vss 18.7, B 11.0, Z 8.3, C 5.3, PG 3.1
+   * - Z (Q5 collectors, MZ drains)
+     - 36.6
+     - X 8.3, vss 8.3, C 7.5, Y 5.9, vdd 3.2
+
+The lags at 800 MHz before and after extraction are listed in the
+following table, at each corner's own Ic for the Rx of both band points
+(``signoff sim signoff/qosc.toml ccii_ac --schematic --samples 0`` and the
+``signoff run``, both on commit 3adbefe).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, Rx
+     - Ic (µA)
+     - Follower, schematic
+     - Follower, extracted
+     - Mirror, schematic
+     - Mirror, extracted
+   * - tt, 502 Ω
+     - 457
+     - 9.45°
+     - 24.69°
+     - 3.89°
+     - 12.25°
+   * - slow_hot, 502 Ω
+     - 564
+     - 10.40°
+     - 25.50°
+     - 4.40°
+     - 12.76°
+   * - fast_cold, 502 Ω
+     - 343
+     - 8.74°
+     - 24.06°
+     - 3.50°
+     - 11.83°
+   * - tt, 1004 Ω
+     - 220
+     - 17.04°
+     - 46.00°
+     - 7.53°
+     - 25.31°
+   * - slow_hot, 1004 Ω
+     - 269
+     - 18.48°
+     - 47.08°
+     - 8.39°
+     - 26.27°
+   * - fast_cold, 1004 Ω
+     - 167
+     - 15.80°
+     - 44.99°
+     - 6.78°
+     - 24.45°
+
+The lag is the wiring capacitance, not its resistance. On the first
+extracted block (commit 3570727, tt, 502 Ω) the lags were 24.35° and
+13.31°. With every wire resistance of the netlist set to 1 mΩ they were
+24.43° and 13.30°, and with every wire capacitor taken out, 8.12° and
+3.36°, the schematic's. Taking out the capacitors of one node at a time
+gave the following lags, the largest effects on X (the mirror) and B (the
+follower).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors taken out
+     - Follower
+     - Mirror
+   * - none
+     - 24.35°
+     - 13.31°
+   * - on X
+     - 20.48°
+     - 4.24°
+   * - on B
+     - 15.57°
+     - 10.52°
+   * - on C
+     - 22.57°
+     - 12.01°
+   * - on A
+     - 21.85°
+     - 13.22°
+   * - on Z
+     - 23.04°
+     - 9.92°
+   * - on vdd
+     - 22.39°
+     - 12.85°
+
+X sits at Rx, so 50 fF there is a pole near 6 GHz at 502 Ω, 8° at
+800 MHz by hand, which is most of the mirror's growth. The X–Z coupling
+adds to it, because X carries the signal while Z is held. The four layouts
+run are listed in the following table (tt, 502 Ω, 800 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt, commit
+     - Change
+     - A, B, C, X, Z (fF)
+     - Follower
+     - Mirror
+   * - 0, b91a129
+     - tracks across the whole row in every unit
+     - 52.8, 108.1, 80.7, 102.1, 61.9
+     - not run
+     - not run
+   * - 1, 3570727
+     - tracks from a net's first via to its exit; X, B, A, C, Z first on the exit bank
+     - 38.0, 59.6, 63.7, 54.6, 38.6
+     - 24.35°
+     - 13.31°
+   * - 2, not kept
+     - 1 and an empty exit slot between X, B, A, C and Z, and a tie track between the base tracks wherever a band has room
+     - 30.8, 54.1, 57.3, 49.8, 36.6
+     - 28.64°
+     - 12.15°
+   * - 3, 06bbc34
+     - 1 and the empty exit slots only
+     - 30.8, 52.3, 57.3, 49.8, 36.6
+     - 24.69°
+     - 12.25°
+
+The tie tracks of attempt 2 cut the B–X coupling from 16.3 fF to 3.0 fF
+but doubled B's capacitance to vss, and the follower lagged more: the B–X
+coupling had carried B's signal forward to X, a lead. Attempt 3 is the
+layout. What is left is in the tiling itself: every signal that leaves a
+row runs on Metal2 next to other tracks across most of a 43 um array, and
+then on Metal3 up the 55 um exit bank. The path conveyors, whose rows
+allow 4°, cannot take this: a path layout must keep X and B to a few fF,
+with Q4, Q5 and the X sources next to each other and no exit bank between
+them.
+
+17 Open items
 =============
 
 The items below are open, and each has its row in ``signoff/pending``.
@@ -1946,17 +2259,25 @@ The items below are open, and each has its row in ``signoff/pending``.
 
    * - Item
      - State
-   * - layout of the four conveyor cells
-     - not built yet; every conveyor and path row holds the schematic
+   * - layout of ``ccii_lz``, ``ccii_p`` and ``ccii_p_lz``
+     - not built yet; their rows hold the schematic. A long-Z string
+       (MZT over MZB) needs a PMOS leaf with a stacked unit, because a
+       ``mos_row`` shares one source net; the path cells need rows with
+       four gate nets (the leaf holds two) and the rppd and MIM filters,
+       whose 38 um bars would double the block's height as one more stacked
+       tiling
+   * - lags on the extracted ``ccii``
+     - 24.1° to 25.6° and 11.5° to 12.8° at the band points, against 3° and
+       1.5° (stretch rows, Section 16); the wiring of the tiling sets them
    * - offset and α over mismatch
-     - missed on the schematic by every cell (Sections 9 and 14)
+     - missed on the schematic by every cell (Sections 9 and 14); on the
+       extracted ``ccii`` some samples find no operating point at the
+       shorted dummy units (Section 16)
+   * - area of ``ccii``
+     - 5278 um² against 3500 um² (stretch row, Section 15)
    * - path lag
      - missed on the schematic at slow_hot, 4.60° at 800 MHz and 4.95° at
        the 552 Ω crossing, against 4° (Sections 12 and 13)
-   * - follower and mirror lags
-     - missed on the schematic: 8.7° to 10.6° and 3.4° to 4.4° for
-       ``ccii``, 4.1° to 5.0° and 2.4° to 3.1° for ``ccii_p``, against 3°
-       and 1.5°. The path lag is the figure designed to (finding R19).
    * - supply of the path cells
      - 1.04 mA a conveyor at slow_hot and 800 MHz, about the plan's
        budget. The oscillator's supply row is not built yet.
@@ -1966,7 +2287,3 @@ The items below are open, and each has its row in ``signoff/pending``.
        with the signal, and the Z source carries 2·gr·Vb. The gate filters
        of ``ccii_p`` (20 kΩ and 50 fF, a pole near 160 MHz) cut it at the
        band frequencies but not at low frequency.
-   * - rows on the extracted cell
-     - both decks probe devices by name (``@q``, ``@n``), and ``signoff``
-       renumbers the devices of an extracted cell, so the device figures
-       must be read another way before the rows run on the layout

@@ -361,11 +361,12 @@ The test runner lists no miss for these files.
 8 Faults
 ========
 
-Three faults of the specification are ``[[fault]]`` entries of
-``signoff/qosc.toml``, each a patch in ``tests/faults/`` that ``signoff``
-applies to a copy of the project. All three are caught in every ``signoff
-run``, as the following table gives for the whole run of ``make budget``
-on commit 5ab2527.
+Four faults are ``[[fault]]`` entries of ``signoff/qosc.toml``, each a
+patch in ``tests/faults/`` that ``signoff`` applies to a copy of the
+project. All four are caught in every ``signoff run``, as the following
+table gives for the whole run of ``make budget`` on commit 5ab2527 (the
+first three) and for ``signoff run --only faults`` on commit 228d530
+(``ccii_unrouted_b``, which came with the conveyor block).
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +383,9 @@ on commit 5ab2527.
    * - ``cut_mim_spacing``
      - the unit placed as CB_1 of ``mim_array`` is drawn 1.1 um to the left, its MIM 0.34 um from that of CA_1
      - ``drc:mim_array/MIM.b`` (MIM space 0.60 um)
+   * - ``ccii_unrouted_b``
+     - the conveyor block leaves out the Metal3 run of net B, so the B source no longer reaches Q2, Q3 and QR
+     - ``lvs:ccii``
 
 9 Gradient bench
 ================

@@ -48,7 +48,7 @@ yet, the row names its entry in ``signoff/pending``.
      - Q5 of one unit could not be halved cleanly, a dead oscillator read a short start-up, and shared ring rungs hid a deleted segment.
      - degrades the fault gate
      - Q4 and Q5 of two units each, failing numbers from dead runs, start-up against the target amplitude, rings that share no side.
-     - Built: ``hbt_mirror`` holds Q4 and Q5 as two units each, and every tiling closes its own ring from its own four straight segments. The guard-ring check (``make rings``, ``doc/checks.rst``) runs on every tiling, and the tests ``guard ring fails two structures that share a rung`` and ``guard ring fails two structures whose shared rung is deleted`` cover the shared rung. The guard-ring check also passes on the MOS, MIM and rppd tilings, the PMOS row with its own ntap ring. The faults ``open_quad_emitter`` (caught by ``lvs:hbt_quad``), ``delete_guard_segment`` (caught by the ring check as the fault's command) and ``cut_mim_spacing`` (caught by ``drc:mim_array/MIM.b``) run in every ``signoff run``. Not built yet: the mirror-halving and bias faults, and the dead-run and start-up rules (``felqo:fault:halve_ccii3_mirror``, ``felqo:fault:shrink_ccii4_bias``, ``felqo:case:*``).
+     - Built: ``hbt_mirror`` holds Q4 and Q5 as two units each, and every tiling closes its own ring from its own four straight segments. The guard-ring check (``make rings``, ``doc/checks.rst``) runs on every tiling, and the tests ``guard ring fails two structures that share a rung`` and ``guard ring fails two structures whose shared rung is deleted`` cover the shared rung. The guard-ring check also passes on the MOS, MIM and rppd tilings, the PMOS row with its own ntap ring. The faults ``open_quad_emitter`` (caught by ``lvs:hbt_quad``), ``delete_guard_segment`` (caught by the ring check as the fault's command) and ``cut_mim_spacing`` (caught by ``drc:mim_array/MIM.b``) run in every ``signoff run``. The conveyor block adds ``ccii_unrouted_b`` (the Metal3 run of B left out, caught by ``lvs:ccii``), and its three tilings pass the ring check each on its own four sides (``make checks``). The HBT array ``ccii_hbt`` places Q4 and Q5 so that turning Q4_2 and Q5_2 (its bottom row) into dummies halves the mirror (``doc/ccii.rst``, section 15). Not built yet: the mirror-halving and bias faults, and the dead-run and start-up rules (``felqo:fault:halve_ccii3_mirror``, ``felqo:fault:shrink_ccii4_bias``, ``felqo:case:*``).
    * - R7
      - The core current reached 6.0 to 6.9 mA, and start-up from noise at minimum ITUNE took 109 ns.
      - blocks the 6 mA and 50 ns rows
@@ -68,12 +68,12 @@ yet, the row names its entry in ``signoff/pending``.
      - 20 to 30 fF on the inner nodes gave −13.8° per conveyor and outputs 75° apart.
      - blocks the 3° row
      - A branch at Ic/4 a side in the V1-to-V5 path, bias devices sized for about 6 fF.
-     - Partly built: the ``ccii`` schematic runs the A branch at Ic/4 and ``ccii_ac`` prints the Vy-to-Vx and Ix-to-Iz phase at 400 and 800 MHz at every corner (``make characterise`` on 11da766, ``doc/ccii.rst``, section 8). Not built yet: the same bench after extraction (``felqo:cell:ccii``, ``felqo:check:small_signal``). The ``mos_row`` leaf that the bias rows will use puts each unit's drain between its two fingers, so a unit has one drain diffusion of 0.38 um by w/2.
+     - Built for ``ccii``: ``ccii_ac`` runs on the extracted block at every corner and both band points, and ``make parasitics`` (``benches/node_caps.tcl``) reads the inner-node capacitance from the extracted netlist: A 30.8 fF, B 52.3 fF, C 57.3 fF, X 49.8 fF and Z 36.6 fF on commit 06bbc34, twice the 20 to 30 fF of the failing case. The follower lag grows from 8.7° to 10.4° on the schematic to 24.1° to 25.5° extracted at 800 MHz and 502 Ω, the mirror lag from 3.5° to 4.4° to 11.8° to 12.8° (``doc/ccii.rst``, section 16, ``signoff run`` on commit 3adbefe); the stretch rows stay open (``felqo:spec:ccii_follower_lag_deg``, ``felqo:spec:ccii_mirror_lag_deg``). Trimmed tracks and spaced exits took B from 108 fF to 52 fF; what remains is the wiring of the tiling across the array and up the exit bank. Not built yet: the path cells' layout, whose rows allow 4° (``felqo:cell:ccii``).
    * - R11
      - Real HV MOS bias doubles the conveyor lag, so the V1-to-V5 path lags 8° to 11° and a fixed lead leaves about ±2.5° over corners.
      - blocks the 3° row
      - Per-conveyor targets of 3° (follower) and 1.5° (mirror) at 800 MHz, met by gate-line filtering, denser units and small drain capacitance; a quadrature-error loop as the fallback.
-     - Partly built: the path conveyors ``ccii_p`` and ``ccii_p_lz`` carry the levers (filtered gates, A branch at Ic/4 a side, every HBT unit at Ic/4, NMOS units of 2 µm by 0.5 µm), and the path bench ``ccii_path`` measures them in the path. Its rows are missed at slow_hot, 4.60° at 800 MHz against 4° (``qosc:spec:path_lag_deg/schematic``), with 47 attempts recorded in ``doc/ccii.rst``, section 13; the emitter zero meets 4° but needs 13% to 29% more Ic, beyond the plan's supply budget. The per-conveyor stretch rows of ``ccii_p`` are missed at 4.1° to 5.0° and 2.4° to 3.1° (``felqo:spec:ccii_p_follower_lag_deg``, ``felqo:spec:ccii_p_mirror_lag_deg``), against 8.7° to 10.6° and 3.4° to 4.4° for ``ccii``. Not built yet: the same after extraction (``felqo:cell:ccii``).
+     - Partly built: the path conveyors ``ccii_p`` and ``ccii_p_lz`` carry the levers (filtered gates, A branch at Ic/4 a side, every HBT unit at Ic/4, NMOS units of 2 µm by 0.5 µm), and the path bench ``ccii_path`` measures them in the path. Its rows are missed at slow_hot, 4.60° at 800 MHz against 4° (``qosc:spec:path_lag_deg/schematic``), with 47 attempts recorded in ``doc/ccii.rst``, section 13; the emitter zero meets 4° but needs 13% to 29% more Ic, beyond the plan's supply budget. The per-conveyor stretch rows of ``ccii_p`` are missed at 4.1° to 5.0° and 2.4° to 3.1° (``felqo:spec:ccii_p_follower_lag_deg``, ``felqo:spec:ccii_p_mirror_lag_deg``), against 8.7° to 10.6° and 3.4° to 4.4° for ``ccii``. After extraction: the ``ccii`` rows run on the extracted block at the three corners (``doc/ccii.rst``, section 16), where the follower and mirror lags at 800 MHz and 502 Ω are 24.1° to 25.5° and 11.8° to 12.8°, about 2.6 and 3.2 times the schematic's. Not built yet: the path cells after extraction (``felqo:cell:ccii``).
    * - R12
      - At VCM = 1.60 V the X and Z sources keep only 0.195 V at slow_hot and 2.25 V.
      - degrades swing and the slow corner
@@ -108,7 +108,7 @@ yet, the row names its entry in ``signoff/pending``.
      - A single-unit Q4 leaves the output mirror without a common centroid and spoils the halving fault.
      - degrades the centroid invariant and the fault gate
      - Q4 and Q5 of two units each; density taken on Q3.
-     - Partly built: ``ccii`` holds Q4 and Q5 as two units each, and ``hbt_mirror`` tiles them about one centroid. The path cells ``ccii_p`` and ``ccii_p_lz`` hold one unit each, as the plan allows for a path conveyor, chosen from the unit study (``doc/ccii.rst``, section 14); their mirror is left out of the centroid groups, and the halving fault stays on CCII3, which is ``ccii_lz``. Not built yet: the conveyor layout and the halving fault (``felqo:cell:ccii``, ``felqo:fault:halve_ccii3_mirror``).
+     - Partly built: ``ccii`` holds Q4 and Q5 as two units each, and ``hbt_mirror`` tiles them about one centroid. The path cells ``ccii_p`` and ``ccii_p_lz`` hold one unit each, as the plan allows for a path conveyor, chosen from the unit study (``doc/ccii.rst``, section 14); their mirror is left out of the centroid groups, and the halving fault stays on CCII3, which is ``ccii_lz``. The layout of ``ccii`` is built: its HBT array ``ccii_hbt`` holds Q3, Q4, Q5 and D3 each about the array centre and Q1 with Q2 side by side about it, and the centroid check passes on it (0.0 nm between group centroids, ``make checks``). Not built yet: the layouts of ``ccii_lz`` and the path cells, and the halving fault (``felqo:cell:ccii``, ``felqo:fault:halve_ccii3_mirror``).
    * - R19
      - The per-conveyor lags overstate the I/Q error twofold, and a low-current G5 carries its own offset into node 5.
      - blocks the 3° row through G5

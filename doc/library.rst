@@ -44,13 +44,15 @@ named as the file. The keys are listed in the following table.
    * - ``members``
      - each member with ``units`` (its unit count) and the net of every terminal
    * - ``pattern``
-     - rows of member names, top row first, one entry a unit
+     - rows of member names, top row first, one entry a unit; ``-`` is a dummy place inside the array
    * - ``groups``
      - sets of members whose combined centroids must agree (may be empty)
    * - ``dummies``
      - ``rows``, ``columns`` of the dummy ring and the ``tie`` net
    * - ``guard``
      - ``type`` (``ptap``, ``ntap`` or ``none``) and the ring ``net``
+   * - ``exits`` (optional)
+     - the order of the Metal3 exit slots, shared by the structures of a block; it holds every net of the structure, may hold nets of other structures, and ``-`` leaves a slot empty
 
 The key ``nets`` is an addition to the plan's key list. It gives the port
 order of the LVS netlist and makes an unknown net detectable. A description
@@ -262,12 +264,27 @@ is added without touching them.
      - draws the Magic cell of every role
 
 Column widths come from the cells of the top row, so a leaf may have end
-cells narrower than its unit, and every role must span the same rows. Every
-cell draws all tracks of both bands across its full width, so abutted cells
-join them, and the tiler adds only a Via1 from a column to the slot of its
-net. The outermost slot of each band carries the tie net. A leaf may ask
-for shielded bands, in which a tie track follows every signal track, so
-that no two signal nets of a row run side by side (``mim_unit`` does).
+cells narrower than its unit, and every role must span the same rows. The
+outermost slot of each band carries the tie net. In ``mim_unit`` and
+``rppd_unit`` every cell draws all tracks of both bands across its full
+width, so abutted cells join them, and the tiler adds only a Via1 from a
+column to the slot of its net. ``hbt_unit`` and ``mos_row`` answer
+``trimmed``: they draw no tracks, and the tiler draws each signal track
+only from the first Via1 of its net in that row to the net's exit, while
+tie tracks run the whole row past every dummy and substrate strap. This
+keeps Metal2 off the rest of the row, and on the conveyor it took the
+extracted capacitance of node B from 108 fF to 60 fF (Section 6). A leaf
+may ask for shielded bands, in which a tie track follows every signal
+track, so that no two signal nets of a row run side by side (``mim_unit``
+does).
+
+The upper band of ``hbt_unit`` and of ``mos_row`` holds four slots, and a
+fifth where a row carries four signal nets besides the tie (a row of
+``mos_row`` grows one track pitch taller; ``hbt_unit`` fits the fifth slot
+inside its unit height, so it refuses a row that needs a sixth). The unit
+cell of a structure with a fifth slot gets its own name
+(``hbt_unit_t5``, ``hvnmos_8000x1000_t5_unit``), so that the structures of
+one block share leaf cells only where they are alike.
 
 5 Tilings
 =========
@@ -332,6 +349,29 @@ NMOS row, and NWell by 0.62 um around the PMOS row.
      - 15.76 by 10.46
      - 164.85
      - 164.85
+   * - ``ccii_hbt``
+     - Q3 Q4 Q5 Q3 / D3 D1 - D3 / - Q1 Q2 - / D3 - QR D3 / Q3 Q5 Q4 Q3 (groups Q1 with Q2, Q3, Q4, Q5, D3)
+     - 6 by 7
+     - 58.70 by 55.37 (LEF)
+     - 3257.1
+     - not worked
+   * - ``ccii_nbias``
+     - MC MC MA MC MC MR1 MR2 MC MC MA MC MC (groups MR1 with MR2, MA, MC)
+     - 12 units and 2 dummy fingers
+     - 52.78 by 11.40 (LEF)
+     - 636.64
+     - not worked
+   * - ``ccii_pbias``
+     - MZ MX MP MB MX MZ (groups MP with MB, MX, MZ)
+     - 6 units and 2 dummy fingers
+     - 34.46 by 16.64 (LEF)
+     - 573.41
+     - not worked
+
+The three ``ccii_*`` tilings are the parts of the conveyor block
+(Section 6). Their areas are from the ``signoff run`` on commit 06bbc34;
+their outlines are the LEF sizes, which include the empty exit slots of
+the block's exit order.
 
 Every tiling passes the kit's KLayout DRC deck (density and antenna rules
 aside, as ``signoff`` runs them only on finished tiles), LVS and extraction
@@ -352,3 +392,43 @@ signoff/qosc.toml mirror`` on commit 720254f). The loss is the two base currents
 X supplies, 1/(1 + 2/beta). The study deck ``benches/study/npn_beta.sp``
 (``make study``) gives beta = 799 for one kit npn13G2 at 75 uA and 27 °C,
 so the hand figure is 0.99750 against 0.99747 extracted.
+
+6 Blocks
+========
+
+A block stacks structures on one exit bank and joins them on Metal3. Its
+script in ``cells/`` (Magic Tcl, run by ``make``) holds a description whose
+keys are listed in the following table, and calls ``lib/block.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``structures``
+     - the structure descriptions, top first
+   * - ``exits``
+     - the exit order, which every structure must give as its own ``exits``
+   * - ``gap``
+     - the distance between neighbouring guard rings, in nm
+   * - ``routes``
+     - the nets that leave more than one structure
+   * - ``ports``
+     - the port nets, in port order
+
+Each structure is placed so that its exit bank falls on the block's slots,
+so a net leaves every structure in the same column, and a routed net is one
+Metal3 run from its lowest exit to its highest. The gap is measured between
+the rings, so every run between neighbours has the same length, and a well
+that reaches beyond a ring must fit in half of it. Each port is labelled in
+the top cell on a Metal3 piece at the north end of its highest exit. The
+script writes the ``.mag`` views, the GDS, the LEF (``lef write``) and a
+report of the run lengths and areas (``build/blocks/NAME.routes``).
+
+A block is refused, with a message that names the block and the step, when
+a structure description is missing, a structure keeps another exit order, a
+net that leaves two structures is not routed, a route leaves only one
+structure, a port leaves no structure (its label would lie off metal), the
+gap cannot hold a well, or a key is missing or unknown
+(``tests/test_block.tcl``).
+

@@ -20,7 +20,7 @@ and the kit are already installed:
 
 Then `make` builds every view and `make test` passes the tests:
 
-    make          # build/gds/*.gds, build/mag/*/, build/spice/*.spice
+    make          # build/gds/*.gds, build/lef/*.lef, build/mag/*/, build/spice/*.spice
     make test     # unit tests, studies, own checks, signoff run signoff/qosc.toml
 
 `.ci/run` does the same on a clean clone, with an empty HOME, and prints the
@@ -28,8 +28,9 @@ open items of `signoff/pending`. `make help` lists every target with a line
 each. `make checks` runs the own checks alone, `make budget` measures the
 run times that `doc/run_budget.rst` records, and `make characterise` runs
 the conveyor benches that `doc/ccii.rst` reports (into `build/characterise/`),
-and `make path-units` the output-mirror unit study of the path conveyor
-(into `build/path_units/`).
+`make path-units` the output-mirror unit study of the path conveyor
+(into `build/path_units/`), and `make parasitics` the extracted capacitance
+on the conveyor's inner nodes (into `build/parasitics/`).
 A failed build step prints the project's own error line first (for a
 description, the structure and its key), then the last lines of the tool's
 log under `build/log/`.
@@ -62,13 +63,13 @@ on this machine, so none is replaced.
 
 | Folder | Contents |
 |---|---|
-| `lib/` | the Tcl package `felqo` (descriptions, plans, the leaves `leaf_hbt`, `leaf_mos`, `leaf_mim` and `leaf_rppd`, tiler, netlist writer), the conveyor expressions `ccii_model.tcl`, the PCell script and the build steps |
-| `cells/` | hand-written schematics of the circuit cells: the conveyors `ccii` and `ccii_lz`, and the path conveyors `ccii_p` and `ccii_p_lz` |
+| `lib/` | the Tcl package `felqo` (descriptions, plans, the leaves `leaf_hbt`, `leaf_mos`, `leaf_mim` and `leaf_rppd`, tiler, netlist writer, blocks), the conveyor expressions `ccii_model.tcl`, the PCell script and the build steps |
+| `cells/` | hand-written schematics of the circuit cells: the conveyors `ccii` and `ccii_lz`, and the path conveyors `ccii_p` and `ccii_p_lz`; the block script `ccii.tcl`, which lays out `ccii` from the tilings `ccii_pbias`, `ccii_hbt` and `ccii_nbias` |
 | `structures/` | one description for each matched structure |
-| `benches/` | ngspice decks and their post scripts (`ccii_op`, `ccii_ac`, `ccii_path`, `ccii_post.tcl`), the mirror unit study (`path_units.tcl`, `path_units_table.tcl`); `benches/study/` and `benches/matching/` hold decks that no block signs off |
+| `benches/` | ngspice decks and their post scripts (`ccii_op` and `ccii_ac` for each conveyor cell around the shared bodies `ccii_op.inc` and `ccii_ac.inc`, `ccii_path`, `ccii_post.tcl`), the node capacitance script `node_caps.tcl`, the mirror unit study (`path_units.tcl`, `path_units_table.tcl`); `benches/study/` and `benches/matching/` hold decks that no block signs off |
 | `checks/` | own checks: centroid, guard ring, LU.b, wide-metal spacing on the tilings; the conveyor pairs (`ccii` and `ccii_lz`, and `ccii_p` and `ccii_p_lz`, each alike outside the Z source) |
 | `signoff/` | `qosc.toml`, the locked `qosc.limits.toml`, and `pending` |
-| `tests/` | `run.tcl`, the test files, `cases/` (inputs written here), `faults/` (planted patches) and `misses` |
+| `tests/` | `run.tcl`, the test files, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted patches) and `misses` |
 | `doc/` | the library datasheet, own checks, design review table, bench rules and run budget |
 
 Nothing under `build/` is committed. The kit's npn13G2 core is generated there
@@ -76,9 +77,9 @@ by its own PCell at every build.
 
 ## 4 Documents
 
-- `doc/library.rst`: leaf cells, tiler and the tilings with their areas.
+- `doc/library.rst`: leaf cells, tiler, the tilings with their areas, and blocks.
 - `doc/checks.rst`: the own layout checks, their planted cases, the faults and the gradient bench.
-- `doc/ccii.rst`: the conveyor datasheet: circuit, expressions, benches, rows and characterisation.
+- `doc/ccii.rst`: the conveyor datasheet: circuit, expressions, benches, rows, characterisation, layout and the extracted cell.
 - `doc/design_review.rst`: the review findings and what covers each.
 - `doc/bench_plan.rst`: rules fixed for the benches and the conveyor to come.
 - `doc/run_budget.rst`: measured build and check times.
