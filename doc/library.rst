@@ -273,7 +273,8 @@ column to the slot of its net. ``hbt_unit`` and ``mos_row`` answer
 only from the first Via1 of its net in that row to the net's exit, while
 tie tracks run the whole row past every dummy and substrate strap. This
 keeps Metal2 off the rest of the row, and on the conveyor it took the
-extracted capacitance of node B from 108 fF to 60 fF (Section 6). A leaf
+extracted capacitance of node B from 108 fF to 60 fF (conveyor datasheet,
+Section 16). A leaf
 may ask for shielded bands, in which a tie track follows every signal
 track, so that no two signal nets of a row run side by side (``mim_unit``
 does).

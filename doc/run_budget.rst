@@ -168,3 +168,40 @@ The output-mirror unit study ``make path-units`` runs outside CI. It took
 5 min 22 s with ``-j 3`` on the same commit: four cell pairs, each with 40
 mismatch samples of both decks at tt and nominal runs at three corners,
 and 40 samples of ``ccii``.
+
+6 Extracted conveyor
+====================
+
+With its layout, ``ccii`` runs on its extracted netlist (Magic RC, about
+700 wire resistors and 160 capacitors), and its rows run on the decks
+``ccii_op.sp`` and ``ccii_ac.sp`` alone. The times of one run, with the
+start of ``signoff``, are listed in the following table (``signoff sim
+signoff/qosc.toml BENCH --corner tt --samples 0 --at rx_target=502 -j 1``
+under ``taskset -c 5``, with and without ``--schematic``, on the benches
+of commit 5499ee4 and the layout of 06bbc34).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic (s)
+     - Extracted (s)
+   * - ``ccii_op``
+     - 2.18
+     - 4.10
+   * - ``ccii_ac``
+     - 2.17
+     - 5.69
+
+A converging extracted sample runs in about 1.1 s of ngspice, and a
+sample that finds no operating point at the shorted dummy units in about
+20 s, its search stopping early. ``signoff sim signoff/qosc.toml ccii_op
+--corner tt --samples 40 -j 6`` (82 extracted runs, 10 of them without an
+operating point) took 4 min 44 s on commit 3adbefe with the replicas of
+the next commit. ``signoff run signoff/qosc.toml`` took 11 min 4 s under
+``taskset -c 0-3`` on commit 3adbefe (41 min 27 s of CPU) and 17 min 2 s
+on commit 4fc1a6b (64 min 51 s of CPU, with 20 stalled ``ccii_op``
+samples against 11), against 16 min
+15 s on eight cores on 5499ee4, whose ``ccii`` rows ran on the extracted
+and the schematic cell both and whose mismatch samples stalled more often.
+
