@@ -2083,8 +2083,8 @@ cell. In the ``signoff run`` on commit 4fc1a6b, 20 of the 80 ``ccii_op``
 samples and 7 of the 80 ``ccii_ac`` samples stopped in the Ic search with
 a singular matrix at one of the shorted dummy npn13G2 units, which the
 extracted netlist keeps and the schematic lacks (the count moves with the
-bench: 10 of the ``ccii_op`` samples failed on commit 3adbefe, whose
-replicas idled at 0 V); the same samples converge with the
+bench: 10 and 11 of the ``ccii_op`` samples failed in a ``signoff sim``
+and a ``signoff run`` on commit 3adbefe, whose replicas idled at 0 V); the same samples converge with the
 dummies taken out of a copy of the netlist, but that shifts every later
 device's mismatch draw, so it is no stand-in. A 10 GΩ shunt on every node
 mends some of them, and a smaller gmin others, but neither all. The two
