@@ -91,11 +91,15 @@ The ports are listed in the following table.
    * - ``vdd``, ``vss``
      - supply, 2.25 V to 2.75 V
    * - ``y``
-     - high-impedance voltage input
+     - high-impedance voltage input, biased at VCM = 1.50 V, where every row
+       is measured; VCM must not fall below VDD − 1.5 V, because Q1 and Q3
+       see a collector-emitter bias of VDD − VCM and the specification
+       allows at most 1.5 V
    * - ``x``
      - low-impedance terminal, Vx follows Vy, Rx = 8·Vt/Ic to first order
    * - ``z``
-     - current output, sinks the current driven into X (Iz = +Ix)
+     - current output, sinks the current driven into X (Iz = +Ix); biased
+       at VCM = 1.50 V with Y, where every row is measured
    * - ``ibias``
      - current input, Ic/8, sunk by the NMOS diode MR1
 
@@ -2039,8 +2043,9 @@ sinks across one short gap each.
 
 Every ``ccii`` row runs on the netlist that Magic extracts from the block
 with wire resistance and capacitance (``parasitics = "rc"``). The static
-rows hold on it at the three corners, within a few parts in 10⁴ of the
-schematic, while the lags grow two to three times. The rows are listed in
+rows hold on it at the three corners. α and Vx/Vy stay within parts in 10⁴
+of the schematic, while the bias margin falls by IR drop in the wiring of
+the bias rows and the lags grow two to three times. The rows are listed in
 the following table (``signoff run signoff/qosc.toml`` on commit 3adbefe,
 worst of the three corners at both band points).
 
